@@ -1,0 +1,48 @@
+# blendsm build, benches and checks
+SHELL := /bin/bash
+CONFIG := signoff/blendsm.toml
+CORNER ?= tt
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists run sim test signoff pending check crossings clean
+
+all: netlists
+
+# leaf netlists from xschem
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschemrc
+	@mkdir -p build/netlist
+	@rm -f $@
+	xschem -q -x -r -n -s --rcfile xschemrc --netlist_path build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist from $<"; exit 1; }
+
+# the whole modulator at typical
+run: netlists
+	signoff sim $(CONFIG) dc --corner tt
+
+# one bench at one corner: make sim BENCH=comparator CORNER=ss_cold
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# own tests: measurements, trim procedure, logic
+test: netlists
+	tclsh tests/run.tcl
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# the test command that CI runs
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* blendsm dc: whole modulator on transistors, 32 settling and 256 counted cycles
+.param input_fs=0
+.param period=7.8125u
+.param cycles=289
+.param ramp=10u
+
+* supply ramp, tester supply, bias drawn from vdd
+Vsupply vdd 0 PWL(0 0 {ramp} {vdd})
+Vtest vdd_test 0 {vdd_test}
+Ibias vdd ibias 100n
+
+* input and reference, each through 10 kOhm
+Vinput input 0 {vdd/2*(1+input_fs)}
+Rinput input vin 10k
+Vmid mid 0 {vdd/2}
+Rmid mid vref 10k
+
+* 128 kHz clock with 20 ns edges, high first
+Vclock clk_source 0 PULSE(0 {vdd} {ramp+period/2} 20n 20n {period/2-20n} {period})
+Rclock clk_source clk 1k
+
+* trim code 32, normal mode
+Rt5 t5 vdd 1k
+Rt4 t4 0 1k
+Rt3 t3 0 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+Rtest test_en 0 1k
+
+Xdut vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit clk_test bit_test test_en_test
++ vdd vdd_test 0 blendsm
+
+.save v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) v(xdut.p2_bst) i(Vsupply)
+.control
+tran 20n 2.272m 0 50n
+set wr_singlescale
+set wr_vecnames
+wrdata dc.txt v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) v(xdut.p2_bst) i(Vsupply)
+rusage everything > rusage.txt
+.endc
+.end

@@ -1,0 +1,21 @@
+* integrator2: second delaying integrator, a2 = Cs2/Cf2 = 1/2
+.subckt integrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd vss
+
+* 151 and 302 units of 1 x 1 um: 0.40 pF and 0.80 pF
+XCs2 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=151 m=151
+XCf2 sum x2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=302 m=302
+
+* x1 against vref, so x1 centres at mid-rail
+Xin p1_bst bottom x1 vss switch
+Xref p2_bst bottom vref vss switch
+Xsample p1e_bst top vcm vss switch
+Xtransfer p2e_bst top sum vss switch
+
+Xota vcm sum x2 vbn vbp vdd vss ota2
+
+* wiring estimates, not extracted
+Cwire_top top vss 10f
+Cwire_bottom bottom vss 10f
+Cwire_sum sum vss 10f
+Cwire_x2 x2 vss 20f
+.ends integrator2
