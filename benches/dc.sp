@@ -1,5 +1,7 @@
 * blendsm dc: whole modulator on transistors, 32 settling and 256 counted cycles
 .param input_fs=0
+.param code=32
+.param test_mode=0
 .param period=7.8125u
 .param cycles=289
 .param ramp=10u
@@ -19,14 +21,14 @@ Rmid mid vref 10k
 Vclock clk_source 0 PULSE(0 {vdd} {ramp+period/2} 20n 20n {period/2-20n} {period})
 Rclock clk_source clk 1k
 
-* trim code 32, normal mode
-Rt5 t5 vdd 1k
-Rt4 t4 0 1k
-Rt3 t3 0 1k
-Rt2 t2 0 1k
-Rt1 t1 0 1k
-Rt0 t0 0 1k
-Rtest test_en 0 1k
+* trim code and mode pins
+Vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+Vt4 t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+Vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+Vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
+Vmode test_en 0 {vdd*test_mode}
 
 Xdut vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit clk_test bit_test test_en_test
 + vdd vdd_test 0 blendsm

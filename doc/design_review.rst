@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand and by
+behavioural calculation. Each finding below was checked against the kit's model cards and the plan's loop
+equations, and the plan was fixed before the circuits were drawn. A second reading of the plan and the
+specification added the cases numbered T1 onwards. The last column names the run or test that covers each case
+and where it stands today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R1
+     - With the input pair's bodies at mid-rail, each body-source junction is forward-biased by 0.275 V at
+       ff_hot, and its current integrates on Cs1 as an offset of 7 mV or more.
+     - Blocks density at ff_hot
+     - The OTAs' non-inverting inputs and the sampling top plates sit at VCM (about 0.1 V) from the bias
+       network. Every MOS carries its junction areas.
+     - The junction bench prints the current into ota1's inverting input and its offset at each corner
+       (budget 0.5 mV), and dc runs at ff_hot.
+   * - R2
+     - With the adder and the reference at mid-rail, the comparator's NMOS pair has 0.225 V of gate drive at
+       ss_cold and its drain takes about 8 us to fall.
+     - Blocks density at ss_cold
+     - The adder's top plate and the comparator's reference input are reset to VDD in phase 2.
+     - The comparator bench prints the decision time for 1 mV at each corner (budget 300 ns).
+   * - R3
+     - The vdd-side DAC switch with a 1.7 VDD gate leaves the plate 75 mV short of VDD at ss_cold.
+     - Blocks density at ss_cold
+     - Every switch that passes a level near VDD gets 2 VDD or more after charge sharing.
+     - The switch bench prints Ron C of the vdd-side DAC switch with the plate at VDD at each corner
+       (budget 100 ns), and dc runs at ss_cold with input_fs 0.5.
+   * - R4
+     - Gate-delay non-overlap spreads 60 to 850 times between ss_cold and ff_hot.
+     - Blocks density at ss_cold
+     - Non-overlap and early-phase delays come from current-starved stages fed from the bias input. 0.5 V
+       logic uses lvt devices at about 0.5 um length.
+     - The clockgen bench prints both non-overlap gaps and the early-phase gap at each corner
+       (100 ns to 500 ns).
+   * - R5
+     - One count of window-phase error on each side decides model agreement by chance.
+     - Blocks model agreement
+     - The model takes a static offset from an integrator1 bench, and both sides use the boundary-corrected
+       density.
+     - The boundary correction has its own tests. The model bench is not built yet and stands in the pending
+       list.
+   * - R6
+     - Two 256-cycle counts of one input that start a few cycles apart differ by up to 3 counts.
+     - Leaves testmode_count with no margin
+     - The normal-mode reading uses the same ramp, the same test_en timing and the controller's own 256
+       cycles.
+     - The testmode bench.
+   * - R7
+     - About 40 whole-modulator runs of 4 minutes each take CI past its time.
+     - Risk of CI timing out
+     - A 288-cycle run must take 2 minutes or less on one core. Command benches that chain runs get 60 minutes.
+       Benches save only what they measure.
+     - Every bench prints run_time_s.
+   * - R8
+     - The first integrator settles in phase 2 with a feedback factor of 0.73, not 0.9, and reaches only 1.7%.
+     - Degrades margin
+     - GBW times the phase-2 feedback factor is 0.45 MHz or more, series switch RC 100 ns or less, slewing
+       0.5 us or less.
+     - The settling bench prints the phase-2 settling error at each corner (budget 0.1%, held at ss_cold).
+   * - R9
+     - A 1 x 1 um MIM unit is 2.645 fF, not 2.56 fF, so the planned trim constant over-corrects by 3.3%.
+     - Degrades offset_trimmed
+     - Cs1, Cf1 and the trim array come from one unit, Cs1 is 312 units, and the procedure uses 312/256.
+     - The trim bench, and the trim procedure's unit tests.
+   * - R10
+     - At ss_cold a -6 dBFS tone is 79.5 mV rms, and the planned noise total misses the 60 dB stretch row.
+     - Stretch row only
+     - The noise table is held at ss_cold with 73 uV in all.
+     - The sndr bench, which is not built yet and stands in the pending list.
+   * - T1
+     - If the test-mode switch were miswired so that Cs1 still samples vin, a bench that keeps vin at
+       mid-rail in both runs would still pass, while on the tester (vin at 0.75 VDD) the count would be near
+       192 and the part trimmed about 51 mV wrong.
+     - Blocks offset_trimmed on the tester
+     - Every test-mode run of the testmode and trim benches drives vin through its 10 kOhm to 0.75 VDD. Only
+       the normal-mode reference run has the external short. The adder's input branch follows test_en too.
+     - The testmode and trim benches.
