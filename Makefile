@@ -5,9 +5,9 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists run sim test signoff pending check crossings clean
+.PHONY: all netlists rtl run sim test signoff pending check crossings clean
 
-all: netlists
+all: netlists rtl
 
 # leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -18,19 +18,26 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	xschem -q -x -r -n -s --rcfile xschemrc --netlist_path build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist from $<"; exit 1; }
 
+# the test-mode controller for ngspice's d_cosim, with the Icarus that matches ngspice's libvvp
+build/rtl/testctl.vvp: rtl/testctl.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/testctl.vvp
+
 # the whole modulator at typical
 run: netlists
 	signoff sim $(CONFIG) dc --corner tt
 
 # one bench at one corner: make sim BENCH=comparator CORNER=ss_cold
-sim: netlists
+sim: netlists rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # own tests: measurements, trim procedure, logic
-test: netlists
+test: netlists rtl
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists rtl
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

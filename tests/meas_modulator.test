@@ -150,4 +150,10 @@ test sample-1 {linear interpolation, and outside the record is an error} -body {
     list [waveform::sample {0 1 2} {0 10 30} 1.5] [catch {waveform::sample {0 1 2} {0 10 30} 3}]
 } -result {20.0 1}
 
+test main-1 {the dc script fails on a run folder with no record} -body {
+    set folder [makeDirectory empty_dc_run]
+    list [catch {exec tclsh [file join [file dirname [info script]] .. meas density.tcl] $folder} message] \
+         [string match "*no data file*" $message]
+} -result {1 1}
+
 cleanupTests

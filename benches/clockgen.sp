@@ -1,0 +1,68 @@
+* clockgen: phases, gaps and boosted levels with the real switch loads
+.param period=7.8125u
+
+* clockgen supply apart from the bias, so its own current is measured
+Vclockgen vdd 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+
+* vbn from the reference diode and a 100 nA bench current
+Ibias vdd_bench vbn 100n
+Xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+
+* 128 kHz clock with 20 ns edges, high first
+Vclock clk_source 0 PULSE(0 {vdd} {period/2} 20n 20n {period/2-20n} {period})
+Rclock clk_source clk 1k
+
+* bit changes mid phase 1 so that both DAC lines fire, test_en rises mid phase 2
+Vbit bit 0 PULSE(0 {vdd} {3*period/4} 20n 20n {period-20n} {2*period})
+Vtest test_en 0 PWL(0 0 {3.25*period} 0 {3.25*period+20n} {vdd})
+
+Xdut clk vbn bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst cmp_clk
++ vdd 0 clockgen
+
+* switch loads, channels at ground for the largest gate charge
+Xp1e_wide p1e_bst 0 0 0 switch_wide
+Xp1e_small p1e_bst 0 0 0 switch
+Xp1in_wide p1in_bst 0 0 0 switch_wide
+Xp1in_small p1in_bst 0 0 0 switch
+Xp1ref_wide p1ref_bst 0 0 0 switch_wide
+Xp1ref_small p1ref_bst 0 0 0 switch
+Xp1_small1 p1_bst 0 0 0 switch
+Xp1_small2 p1_bst 0 0 0 switch
+Xp1_small3 p1_bst 0 0 0 switch
+Xp2e_wide p2e_bst 0 0 0 switch_wide
+Xp2e_small p2e_bst 0 0 0 switch
+Xp2_small1 p2_bst 0 0 0 switch
+Xp2_small2 p2_bst 0 0 0 switch
+Xp2_small3 p2_bst 0 0 0 switch
+Xp2_small4 p2_bst 0 0 0 switch
+Xp2_small5 p2_bst 0 0 0 switch
+Xp2_small6 p2_bst 0 0 0 switch
+Xdhi_wide dhi_bst 0 0 0 switch_wide
+Xdlo_wide dlo_bst 0 0 0 switch_wide
+
+* wiring estimate, 5 fF a line and 1 fF a switch
+Cwire_p1e p1e_bst 0 7f
+Cwire_p1in p1in_bst 0 7f
+Cwire_p1ref p1ref_bst 0 7f
+Cwire_p1 p1_bst 0 8f
+Cwire_p2e p2e_bst 0 7f
+Cwire_p2 p2_bst 0 11f
+Cwire_dhi dhi_bst 0 6f
+Cwire_dlo dlo_bst 0 6f
+
+* logic loads: trim plate drivers on p1 and p2, the comparator clock input
+Cp1 p1 0 10f
+Cp2 p2 0 10f
+Ccmp cmp_clk 0 5f
+
+.save v(vdd) v(clk) v(cmp_clk) v(p1e_bst) v(p1_bst) v(p2e_bst) v(p2_bst) v(p1in_bst) v(p1ref_bst)
++ v(dhi_bst) v(dlo_bst) i(Vclockgen)
+.control
+tran 5n 46.875u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata clockgen.txt v(vdd) v(clk) v(cmp_clk) v(p1e_bst) v(p1_bst) v(p2e_bst) v(p2_bst) v(p1in_bst) v(p1ref_bst) v(dhi_bst) v(dlo_bst) i(Vclockgen)
+.endc
+.end

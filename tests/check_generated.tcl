@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# Generated schematics equal what their generators write now
+set root [file normalize [file join [file dirname [info script]] ..]]
+set passed 0
+set failed 0
+
+# generator, and the file it writes beside itself
+set generated {
+    xschem/trim_gen.tcl trim.sch
+}
+
+foreach {generator output} $generated {
+    set work [file join $root build tests generated [file rootname [file tail $generator]]]
+    file delete -force $work
+    file mkdir $work
+    file copy [file join $root $generator] $work
+    if {[catch {exec tclsh [file join $work [file tail $generator]] 2>@1} message]} {
+        puts "FAIL $generator: $message"
+        incr failed
+        continue
+    }
+    set fresh [file join $work $output]
+    set committed [file join $root [file dirname $generator] $output]
+    if {![file exists $fresh] || ![file exists $committed]} {
+        puts "FAIL $generator wrote no $output, or none is committed"
+        incr failed
+        continue
+    }
+    set handle [open $fresh r]
+    set new [read $handle]
+    close $handle
+    set handle [open $committed r]
+    set old [read $handle]
+    close $handle
+    if {$new eq $old} {
+        puts "ok   $committed equals its generator's output"
+        incr passed
+    } else {
+        puts "FAIL $committed differs from what $generator writes"
+        incr failed
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
