@@ -10,7 +10,7 @@ Ibias vdd_bench vbn 100n
 Xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 + nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 
-* 128 kHz clock with 20 ns edges, high first
+* 128 kHz clock with 20 ns edges, low for the first half period
 Vclock clk_source 0 PULSE(0 {vdd} {period/2} 20n 20n {period/2-20n} {period})
 Rclock clk_source clk 1k
 
@@ -55,7 +55,7 @@ Cwire_dlo dlo_bst 0 6f
 * logic loads: trim plate drivers on p1 and p2, the comparator clock input
 Cp1 p1 0 10f
 Cp2 p2 0 10f
-Ccmp cmp_clk 0 5f
+Ccmp cmp_clk 0 20f
 
 .save v(vdd) v(clk) v(cmp_clk) v(p1e_bst) v(p1_bst) v(p2e_bst) v(p2_bst) v(p1in_bst) v(p1ref_bst)
 + v(dhi_bst) v(dlo_bst) i(Vclockgen)
@@ -63,6 +63,9 @@ Ccmp cmp_clk 0 5f
 tran 5n 46.875u 0 20n
 set wr_singlescale
 set wr_vecnames
+meas tran supply_a avg i(Vclockgen) from=7.8125u to=46.875u
+let supply_ua = -supply_a*1e6
+echo "supply_ua = $&supply_ua"
 wrdata clockgen.txt v(vdd) v(clk) v(cmp_clk) v(p1e_bst) v(p1_bst) v(p2e_bst) v(p2_bst) v(p1in_bst) v(p1ref_bst) v(dhi_bst) v(dlo_bst) i(Vclockgen)
 .endc
 .end

@@ -9,7 +9,7 @@ proc density_main {folder} {
     set x1 [waveform::column $data v(xdut.x1)]
     set x2 [waveform::column $data v(xdut.x2)]
     set boosted [waveform::column $data v(xdut.p2_bst)]
-    set supply_current [waveform::column $data i(vsupply)]
+    set supply_current [waveform::column $data i(Vsupply)]
     set vdd [lindex [waveform::column $data v(vdd)] end]
     set input [lindex [waveform::column $data v(input)] end]
 

@@ -41,5 +41,40 @@ foreach {generator output} $generated {
     }
 }
 
+# schematics typed out from device lists
+foreach cellfile [lsort [glob -nocomplain [file join $root xschem gen *.tcl]]] {
+    set cell [file rootname [file tail $cellfile]]
+    if {$cell in {schgen lib}} {
+        continue
+    }
+    set work [file join $root build tests generated schgen]
+    file mkdir $work
+    set fresh [file join $work $cell.sch]
+    set committed [file join $root xschem $cell.sch]
+    if {[catch {exec tclsh [file join $root xschem gen schgen.tcl] $cellfile $fresh 2>@1} message]} {
+        puts "FAIL schgen on $cell: $message"
+        incr failed
+        continue
+    }
+    if {![file exists $committed]} {
+        puts "FAIL no committed xschem/$cell.sch for gen/$cell.tcl"
+        incr failed
+        continue
+    }
+    set handle [open $fresh r]
+    set new [read $handle]
+    close $handle
+    set handle [open $committed r]
+    set old [read $handle]
+    close $handle
+    if {$new eq $old} {
+        puts "ok   xschem/$cell.sch equals what gen/schgen.tcl writes from gen/$cell.tcl"
+        incr passed
+    } else {
+        puts "FAIL xschem/$cell.sch differs from what gen/schgen.tcl writes from gen/$cell.tcl"
+        incr failed
+    }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
