@@ -6,6 +6,9 @@
 
 Vmode test_en 0 {vdd*test_mode}
 
+* the loop alone, so the shifters' edges don't slow the run
+Xdut vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit vdd 0 modulator
+
 .save v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) v(xdut.p2_bst) i(Vsupply)
 .control
 tran 20n 2.272m 0 50n

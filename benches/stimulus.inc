@@ -24,6 +24,3 @@ Vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 Vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
-
-Xdut vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit clk_test bit_test test_en_test
-+ vdd vdd_test 0 blendsm

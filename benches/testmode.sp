@@ -9,6 +9,8 @@
 * edge in both runs through its own shifter, so both counts cover the same cycles.
 Vmode test_en 0 PWL(0 0 {enable} 0 {enable+20n} {vdd*test_mode})
 Vcontrol control_en 0 PWL(0 0 {enable} 0 {enable+20n} {vdd})
+Xdut vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit clk_test bit_test test_en_test
++ vdd vdd_test 0 blendsm
 Xshift_control control_en control_en_test vdd vdd_test 0 levelshift
 Vreset rst_n 0 PWL(0 0 5u 0 {5u+20n} {vdd_test})
 

@@ -13,6 +13,16 @@ proc write_deck {folder overrides} {
     }
     set body [lrange $body 0 end-1]
 
+    # includes by absolute path, because ngspice runs in the step's own folder
+    set resolved {}
+    foreach line $body {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include \"[file normalize $path]\""
+        }
+        lappend resolved $line
+    }
+    set body $resolved
+
     file mkdir $folder
     set handle [open [file join $folder run.sp] w]
     puts $handle "* blendsm trim step ([file tail $folder])"

@@ -1,20 +1,9 @@
-* blendsm: second-order CIFF modulator, bit stream in the 0.5 V domain
+* blendsm: the modulator and its shifters into the tester's 1.8 V domain
 .subckt blendsm vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit clk_test bit_test test_en_test
 + vdd vdd_test vss
 
-Xbias ibias vbn vbp vcm vdd vss bias
+Xcore vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit vdd vss modulator
 
-Xclock clk vbn bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
-+ cmp_clk vdd vss clockgen
-
-Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
-+ t0 t1 t2 t3 t4 t5 vbn vbp vdd vss integrator1
-Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd vss integrator2
-
-Xadder vin vref x1 x2 sum reference p1in_bst p1ref_bst p1_bst p2_bst vdd vss adder
-Xcomparator sum reference cmp_clk bit vdd vss comparator
-
-* tester domain
 Xshift_clk clk clk_test vdd vdd_test vss levelshift
 Xshift_bit bit bit_test vdd vdd_test vss levelshift
 Xshift_test test_en test_en_test vdd vdd_test vss levelshift

@@ -14,9 +14,11 @@ Xref p1ref_bst bottom vref vss switch_wide
 Xhigh dhi_bst bottom vdd vss switch_wide
 Xlow dlo_bst bottom vss vss switch_wide
 
-* top plate: vcm early in phase 1, summing node in phase 2
-Xsample p1e_bst top vcm vss switch_wide
-Xtransfer p2e_bst top sum vss switch_wide
+* Top plate: vcm early in phase 1, summing node in phase 2. The small switch is used
+* here because its channel charge lands on Cs1 as offset, and it still gives about
+* 8 ns of Ron C with the plate near vcm.
+Xsample p1e_bst top vcm vss switch
+Xtransfer p2e_bst top sum vss switch
 
 Xtrim t0 t1 t2 t3 t4 t5 p2 top vdd vss trim
 Xota vcm sum x1 vbn vbp vdd vss ota1
