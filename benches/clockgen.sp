@@ -1,22 +1,26 @@
-* clockgen: phases, gaps and boosted levels with the real switch loads
+* clockgen: start-up from the supply ramp, then phases, gaps and boosted levels with the real switch loads
 .param period=7.8125u
+.param ramp=10u
+.param cycles=24
+.csparam stop={ramp+cycles*period}
 
 * clockgen supply apart from the bias, so its own current is measured
-Vclockgen vdd 0 {vdd}
-Vbench vdd_bench 0 {vdd}
+Vclockgen vdd 0 PWL(0 0 {ramp} {vdd})
+Vbench vdd_bench 0 PWL(0 0 {ramp} {vdd})
 
 * vbn from the reference diode and a 100 nA bench current
 Ibias vdd_bench vbn 100n
 Xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 + nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 
-* 128 kHz clock with 20 ns edges, low for the first half period
-Vclock clk_source 0 PULSE(0 {vdd} {period/2} 20n 20n {period/2-20n} {period})
+* 128 kHz clock with 20 ns edges, first rising edge half a period after the ramp
+Vclock clk_source 0 PULSE(0 {vdd} {ramp+period/2} 20n 20n {period/2-20n} {period})
 Rclock clk_source clk 1k
 
-* bit changes mid phase 1 so that both DAC lines fire, test_en rises mid phase 2
-Vbit bit 0 PULSE(0 {vdd} {3*period/4} 20n 20n {period-20n} {2*period})
-Vtest test_en 0 PWL(0 0 {3.25*period} 0 {3.25*period+20n} {vdd})
+* Bit changes mid phase 1 so that both DAC lines fire. test_en rises mid phase 2 late in
+* the run, so that p1in and p1ref both pulse in the measured cycles.
+Vbit bit 0 PULSE(0 {vdd} {ramp+3*period/4} 20n 20n {period-20n} {2*period})
+Vtest test_en 0 PWL(0 0 {ramp+(cycles-3.25)*period} 0 {ramp+(cycles-3.25)*period+20n} {vdd})
 
 Xdut clk vbn bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst cmp_clk
 + vdd 0 clockgen
@@ -60,12 +64,10 @@ Ccmp cmp_clk 0 20f
 .save v(vdd) v(clk) v(cmp_clk) v(p1e_bst) v(p1_bst) v(p2e_bst) v(p2_bst) v(p1in_bst) v(p1ref_bst)
 + v(dhi_bst) v(dlo_bst) i(Vclockgen)
 .control
-tran 5n 46.875u 0 20n
+tran 5n $&stop 0 50n
 set wr_singlescale
 set wr_vecnames
-meas tran supply_a avg i(Vclockgen) from=7.8125u to=46.875u
-let supply_ua = -supply_a*1e6
-echo "supply_ua = $&supply_ua"
 wrdata clockgen.txt v(vdd) v(clk) v(cmp_clk) v(p1e_bst) v(p1_bst) v(p2e_bst) v(p2_bst) v(p1in_bst) v(p1ref_bst) v(dhi_bst) v(dlo_bst) i(Vclockgen)
+rusage everything > rusage.txt
 .endc
 .end

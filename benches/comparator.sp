@@ -42,5 +42,6 @@ echo "supply_na = $&supply_na"
 set wr_singlescale
 set wr_vecnames
 wrdata comparator.txt v(vdd) v(cmp_clk) v(q) v(inp) v(inn)
+rusage everything > rusage.txt
 .endc
 .end

@@ -34,6 +34,7 @@ echo "delay_fall_ns = $&delay_fall_ns"
 echo "idle_high_na = $&idle_high_na"
 echo "idle_low_na = $&idle_low_na"
 echo "swing_fraction = $&swing_fraction"
+rusage everything > rusage.txt
 .endc
 
 .end

@@ -92,5 +92,6 @@ let gate_ratio = gate_v/v(vdd)[0]
 echo "ron_c_ns = $&ron_c_ns"
 echo "tau63_ns = $&tau63_ns"
 echo "gate_ratio = $&gate_ratio"
+rusage everything > rusage.txt
 .endc
 .end

@@ -97,6 +97,7 @@ echo "charge_code63_lsb = $&lsb_code63"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_error_lsb = $&trim_error_lsb"
 echo "plate_settle_us = $&plate_settle_us"
+rusage everything > rusage.txt
 .endc
 
 .end

@@ -1,5 +1,5 @@
 # comparator bench figures: decision time and sign of each 1 mV decision
-source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] modulator.tcl]
 
 namespace eval comparator {
     # the first decision starts from an unknown latch state and is left out
@@ -93,6 +93,7 @@ proc comparator::main {folder} {
     dict for {name value} [comparator::figures $data $vdd] {
         waveform::figure $name $value
     }
+    waveform::figure run_time_s [modulator::run_time [file join $folder rusage.txt]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "comparator.tcl"} {

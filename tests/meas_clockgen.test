@@ -35,19 +35,22 @@ proc pulses {starts stops level} {
     return $points
 }
 
-# Five clock periods, high first from 1 us. Delays in seconds after the clock edge:
-# phase-1 falls, phase-2 rises (after a fall), phase-2 falls, phase-1 rises (after a rise).
+# Clock periods (five unless given), high first from 1 us. Delays in seconds after the
+# clock edge: phase-1 falls, phase-2 rises (after a fall), phase-2 falls, phase-1 rises
+# (after a rise). The first low_cycles cycles have every line at low_share of its level,
+# as while the rails charge, late overrides that count for single lines, and a startup_overlap long p2_bst pulse may start 500 ns
+# into the first phase 1. The supply draws a steady current.
 proc record {name args} {
     global folder vdd period edge
     set delays [dict create \
         p1e_fall 50e-9 p1_fall 150e-9 p1in_fall 170e-9 cmp_rise 60e-9 \
         p2e_rise 420e-9 p2_rise 430e-9 dac_rise 450e-9 \
         p2e_fall 40e-9 p2_fall 120e-9 dac_fall 130e-9 \
-        p1_rise 330e-9 p1in_rise 340e-9 p2_level 1.1 level 1.25]
+        p1_rise 330e-9 p1in_rise 340e-9 p2_level 1.1 level 1.25 \
+        cycles 5 low_cycles 0 low_share 0.6 late {} startup_overlap 0 supply -0.75e-6]
     set delays [dict merge $delays $args]
     dict with delays {}
 
-    set cycles 5
     set clock [list 0.0 0.0]
     set lines [dict create]
     foreach name {p1e_bst p1_bst p1in_bst p1ref_bst p2e_bst p2_bst dhi_bst dlo_bst cmp_clk} {
@@ -77,8 +80,28 @@ proc record {name args} {
     dict for {line span} $lines {
         lassign $span starts stops
         set high [expr {$line eq "p2_bst" ? $p2_level : $line eq "cmp_clk" ? $vdd : $level}]
-        dict set waves v($line) [pulses $starts $stops $high]
+        set points [pulses $starts $stops $high]
+
+        # Early cycles at a lower level. A phase-2 pulse belongs to the cycle in which
+        # it starts and ends 300 ns at most into the next.
+        if {$line ne "cmp_clk"} {
+            set low [expr {[dict exists $late $line] ? [dict get $late $line] : $low_cycles}]
+            set end [expr {1e-6 + $low * $period + 300e-9}]
+            set scaled {}
+            foreach {t y} $points {
+                lappend scaled $t [expr {$t < $end ? $y * $low_share : $y}]
+            }
+            set points $scaled
+        }
+        if {$line eq "p2_bst" && $startup_overlap > 0} {
+            set on [expr {1.5e-6}]
+            set points [concat [list 0.0 0.0 $on 0.0 [expr {$on + $edge}] $high \
+                [expr {$on + $startup_overlap}] $high [expr {$on + $startup_overlap + $edge}] 0.0] \
+                [lrange $points 2 end]]
+        }
+        dict set waves v($line) $points
     }
+    dict set waves i(Vclockgen) [list 0.0 $supply]
 
     # the union of every breakpoint is the time grid
     set grid {}
@@ -88,6 +111,9 @@ proc record {name args} {
         }
     }
     lappend grid [expr {$cycles * $period + 2e-6}]
+    for {set t 0.0} {$t < $cycles * $period} {set t [expr {$t + 250e-9}]} {
+        lappend grid $t
+    }
     set grid [lsort -real -unique $grid]
 
     set names [concat time v(vdd) [dict keys $waves]]
@@ -118,7 +144,7 @@ proc figures_of {path} {
 
 test gaps-1 {known gaps, early gaps, decision window and levels} -body {
     figures_of [record known.txt]
-} -result {nonoverlap_ns 194.000 nonoverlap_max_ns 244.000 early_gap_ns 79.727 decision_window_ns 387.000 boost_ratio 2.200 boost_peak_v 1.250}
+} -result {rail_settled_us 9.005 overlap_ns 0.000 supply_ua 0.750 nonoverlap_ns 194.000 nonoverlap_max_ns 244.000 early_gap_ns 79.727 decision_window_ns 387.000 boost_ratio 2.200 boost_peak_v 1.250}
 
 test gaps-2 {the smaller and larger gaps are found when the phases swap roles} -body {
     # phase 1 to 2 is now 100 ns nominal and phase 2 to 1 still 200 ns
@@ -146,6 +172,53 @@ test level-1 {the lowest high level sets the ratio, whichever line has it} -body
     dict get [figures_of [record level.txt p2_level 1.3 level 1.05]] boost_ratio
 } -result 2.100
 
+# With every line low for two cycles, phase 1 settles at the clock fall of cycle 2
+# (21.005 us) and phase 2 at the rise of cycle 3 (25.005 us).
+test settle-1 {lines at 60% for two cycles settle at the third cycle's end} -body {
+    set figures [figures_of [record settle.txt cycles 7 low_cycles 2]]
+    list [dict get $figures rail_settled_us] [dict get $figures nonoverlap_ns] [dict get $figures boost_ratio]
+} -result {25.005 194.000 2.200}
+
+test settle-2 {the latest line sets the settling time, an early line here} -body {
+    dict get [figures_of [record late1.txt cycles 7 late {p1e_bst 3 p2_bst 1}]] rail_settled_us
+} -result 29.005
+
+test settle-3 {the latest line sets the settling time, a late line here} -body {
+    dict get [figures_of [record late2.txt cycles 7 late {p1e_bst 1 p2_bst 3}]] rail_settled_us
+} -result 33.005
+
+test settle-4 {a line still moving at the end of the record fails} -body {
+    figures_of [record moving.txt cycles 7 late {p2_bst 5}]
+} -returnCodes error -match glob -result {p2_bst holds its final level for only 0 phase ends*}
+
+# The 1.1 V p2_bst pulse is above half VDD for 5.5 ns more than its nominal length, and
+# the edge samples of the record add up to 3.5 ns more.
+test overlap-1 {a p2_bst pulse during the first phase 1 is counted as overlap} -body {
+    set figures [figures_of [record overlap_start.txt cycles 7 low_cycles 2 startup_overlap 200e-9]]
+    list [expr {abs([dict get $figures overlap_ns] - 204.0) < 5.0}] [dict get $figures nonoverlap_ns]
+} -result {1 194.000}
+
+test supply-1 {the supply current is the drawn current in uA} -body {
+    dict get [figures_of [record supply.txt supply -1.2e-6]] supply_ua
+} -result 1.200
+
+test time-1 {run time and run time per clock period from the rusage report} -body {
+    set path [file join $folder timed]
+    file mkdir $path
+    file copy -force [record timed.txt] [file join $path clockgen.txt]
+    set handle [open [file join $path rusage.txt] w]
+    puts $handle "Total analysis time (seconds) = 1.9\nTotal elapsed time (seconds) = 2.1 \n"
+    close $handle
+    clockgen::main $path
+} -output "rail_settled_us = 9.005\noverlap_ns = 0\nsupply_ua = 0.75\nnonoverlap_ns = 194\nnonoverlap_max_ns = 244\nearly_gap_ns = 79.7273\ndecision_window_ns = 387\nboost_ratio = 2.2\nboost_peak_v = 1.25\nrun_time_s = 2.1\ncycle_time_s = 0.4\n"
+
+test time-2 {a run without its rusage report fails} -body {
+    set path [file join $folder untimed]
+    file mkdir $path
+    file copy -force [record untimed.txt] [file join $path clockgen.txt]
+    clockgen::main $path
+} -returnCodes error -match glob -result {no rusage report*}
+
 test bad-1 {a missing record fails} -body {
     clockgen::main [file join $folder nowhere]
 } -returnCodes error -match glob -result {no data file*}
@@ -170,7 +243,8 @@ test bad-3 {a record without a boosted line fails} -body {
 
 test bad-4 {a record where a phase never rises fails} -body {
     figures_of [record silent.txt p2e_rise 9e-6 p2_rise 9e-6 dac_rise 9e-6]
-} -returnCodes error -match glob -result {*falls on*rises on*}
+} -returnCodes error -match glob -result {p2e_bst is not high at the end of the last phase}
+
 
 test bad-5 {a NaN that ngspice wrote into a boosted line fails} -body {
     set data [waveform::read [record nan.txt]]

@@ -1,0 +1,189 @@
+* stability: loop gain of each integrator in both phases, and of each OTA's error-amplifier loop
+
+* Each loop is a copy of its integrator with the switches held on or off by DC gate
+* levels, the next stage's load, and its own bias block, reference and input sources.
+* The copies share nothing but the supply, because a shared vref couples them.
+* The integrator loops are broken at the OTA output with a Tian probe. In phase 1
+* the output also reaches the OTA's own non-inverting input through Cs2 and vcm, and
+* only a break at the output takes in both paths. A DC servo through a 1e12 H
+* inductor sets the output at mid-rail and does not act above a fraction of a hertz.
+
+Vsupply vdd 0 {vdd}
+
+* first integrator in phase 1 or 2, with integrator2's input and the adder on x1
+.subckt first_loop vdd phase=1
+Vmid mid 0 {vdd/2}
+Rmid mid vref 10k
+Vinput input 0 {vdd/2}
+Rinput input vin 10k
+Ibias vdd ibias 100n
+Xbias ibias vbn vbp vcm vdd 0 bias
+Vone on_1 0 {(2 - phase) * 2 * vdd}
+Vtwo on_2 0 {(phase - 1) * 2 * vdd}
+Vlogic logic_2 0 {(phase - 1) * vdd}
+Vfloor off 0 0
+
+XCs1 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=312 m=312
+XCf1 sum x1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=1248 m=1248
+Xin on_1 bottom vin 0 switch_wide
+Xref off bottom vref 0 switch_wide
+Xhigh off bottom vdd 0 switch_wide
+Xlow on_2 bottom 0 0 switch_wide
+Xsample on_1 top vcm 0 switch
+Xtransfer on_2 top sum 0 switch
+Xtrim 0 0 0 0 0 vdd logic_2 top vdd 0 trim
+Xota vcm sum x1_ota vbn vbp vdd 0 ota1
+Cwire_top top 0 20f
+Cwire_bottom bottom 0 20f
+Cwire_sum sum 0 10f
+Cwire_x1 x1 0 20f
+
+* integrator2's sampling branch, its summing node held at vcm
+XCs2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=151 m=151
+Xin2 on_1 bottom2 x1 0 switch
+Xref2 on_2 bottom2 vref 0 switch
+Xsample2 on_1 top2 vcm 0 switch
+Xtransfer2 on_2 top2 vcm 0 switch
+Cwire_top2 top2 0 10f
+Cwire_bottom2 bottom2 0 10f
+
+* adder and comparator, with x2 at mid-rail
+Vx2 x2 0 {vdd/2}
+Xadder vin vref x1 x2 adder_top reference on_1 off on_1 on_2 vdd 0 adder
+Xcomparator adder_top reference off q vdd 0 comparator
+Rtop adder_top vdd 1e12
+Rreference reference vdd 1e12
+
+Bservo servo 0 V=v(x1) - v(vdd)/2 + v(vcm)
+Lservo servo sum 1e12
+.ends
+
+* second integrator in phase 1 or 2, with the adder on x2
+.subckt second_loop vdd phase=1
+Vmid mid 0 {vdd/2}
+Rmid mid vref 10k
+Vinput input 0 {vdd/2}
+Rinput input vin 10k
+Ibias vdd ibias 100n
+Xbias ibias vbn vbp vcm vdd 0 bias
+Vone on_1 0 {(2 - phase) * 2 * vdd}
+Vtwo on_2 0 {(phase - 1) * 2 * vdd}
+Vfloor off 0 0
+Vx1 x1 0 {vdd/2}
+
+XCs2 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=151 m=151
+XCf2 sum x2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=302 m=302
+Xin on_1 bottom x1 0 switch
+Xref on_2 bottom vref 0 switch
+Xsample on_1 top vcm 0 switch
+Xtransfer on_2 top sum 0 switch
+Xota vcm sum x2_ota vbn vbp vdd 0 ota2
+Cwire_top top 0 10f
+Cwire_bottom bottom 0 10f
+Cwire_sum sum 0 10f
+Cwire_x2 x2 0 20f
+
+Xadder vin vref x1 x2 adder_top reference on_1 off on_1 on_2 vdd 0 adder
+Xcomparator adder_top reference off q vdd 0 comparator
+Rtop adder_top vdd 1e12
+Rreference reference vdd 1e12
+
+Bservo servo 0 V=v(x2) - v(vdd)/2 + v(vcm)
+Lservo servo sum 1e12
+.ends
+
+* integrator loops, each with a Tian probe between the OTA output and its loads
+Xfirst1 vdd first_loop phase=1
+Xfirst2 vdd first_loop phase=2
+Xsecond1 vdd second_loop phase=1
+Xsecond2 vdd second_loop phase=2
+Vprobe_f1 xfirst1.x1 xfirst1.x1_ota DC 0 AC 1
+Iprobe_f1 0 xfirst1.x1_ota DC 0 AC 0
+Vprobe_f2 xfirst2.x1 xfirst2.x1_ota DC 0 AC 1
+Iprobe_f2 0 xfirst2.x1_ota DC 0 AC 0
+Vprobe_s1 xsecond1.x2 xsecond1.x2_ota DC 0 AC 1
+Iprobe_s1 0 xsecond1.x2_ota DC 0 AC 0
+Vprobe_s2 xsecond2.x2 xsecond2.x2_ota DC 0 AC 1
+Iprobe_s2 0 xsecond2.x2_ota DC 0 AC 0
+
+* Error-amplifier loops in phase 2, by Blackman's formula at x: the loop gain is
+* Z(y held)/Z - 1, where a 1 F capacitor holds y in the second copy. The capacitor
+* leaves the DC operating point alone.
+Xmirror1 vdd first_loop phase=2
+Xmirror1_held vdd first_loop phase=2
+Vshort1 xmirror1.x1 xmirror1.x1_ota 0
+Vshort1_held xmirror1_held.x1 xmirror1_held.x1_ota 0
+Chold1 xmirror1_held.xota.y 0 1
+Iinject1 0 xmirror1.xota.x DC 0 AC 1
+Iinject1_held 0 xmirror1_held.xota.x DC 0 AC 1
+Xmirror2 vdd second_loop phase=2
+Xmirror2_held vdd second_loop phase=2
+Vshort2 xmirror2.x2 xmirror2.x2_ota 0
+Vshort2_held xmirror2_held.x2 xmirror2_held.x2_ota 0
+Chold2 xmirror2_held.xota.y 0 1
+Iinject2 0 xmirror2.xota.x DC 0 AC 1
+Iinject2_held 0 xmirror2_held.xota.x DC 0 AC 1
+
+.control
+op
+print v(xfirst2.x1) v(xfirst2.sum) v(xfirst2.vcm) v(xsecond2.x2) v(xsecond2.sum) v(xsecond2.vcm)
+
+* voltage injection
+ac dec 20 1 100meg
+let tv_f1 = -v(xfirst1.x1_ota)/v(xfirst1.x1)
+let tv_f2 = -v(xfirst2.x1_ota)/v(xfirst2.x1)
+let tv_s1 = -v(xsecond1.x2_ota)/v(xsecond1.x2)
+let tv_s2 = -v(xsecond2.x2_ota)/v(xsecond2.x2)
+let t_m1 = v(xmirror1_held.xota.x)/v(xmirror1.xota.x) - 1
+let t_m2 = v(xmirror2_held.xota.x)/v(xmirror2.xota.x) - 1
+let a_1 = v(xfirst2.x1_ota)/(v(xfirst2.vcm) - v(xfirst2.sum))
+let a_2 = v(xsecond2.x2_ota)/(v(xsecond2.vcm) - v(xsecond2.sum))
+
+* current injection
+alter @vprobe_f1[acmag] = 0
+alter @vprobe_f2[acmag] = 0
+alter @vprobe_s1[acmag] = 0
+alter @vprobe_s2[acmag] = 0
+alter @iprobe_f1[acmag] = 1
+alter @iprobe_f2[acmag] = 1
+alter @iprobe_s1[acmag] = 1
+alter @iprobe_s2[acmag] = 1
+ac dec 20 1 100meg
+
+* Middlebrook's combination of the two injections
+let ti_f1 = (1 + i(vprobe_f1))/(-i(vprobe_f1))
+let ti_f2 = (1 + i(vprobe_f2))/(-i(vprobe_f2))
+let ti_s1 = (1 + i(vprobe_s1))/(-i(vprobe_s1))
+let ti_s2 = (1 + i(vprobe_s2))/(-i(vprobe_s2))
+let t_f1 = (ac1.tv_f1*ti_f1 - 1)/(ac1.tv_f1 + ti_f1 + 2)
+let t_f2 = (ac1.tv_f2*ti_f2 - 1)/(ac1.tv_f2 + ti_f2 + 2)
+let t_s1 = (ac1.tv_s1*ti_s1 - 1)/(ac1.tv_s1 + ti_s1 + 2)
+let t_s2 = (ac1.tv_s2*ti_s2 - 1)/(ac1.tv_s2 + ti_s2 + 2)
+let t_m1 = ac1.t_m1
+let t_m2 = ac1.t_m2
+let a_1 = ac1.a_1
+let a_2 = ac1.a_2
+
+let re_first1 = real(t_f1)
+let im_first1 = imag(t_f1)
+let re_first2 = real(t_f2)
+let im_first2 = imag(t_f2)
+let re_second1 = real(t_s1)
+let im_second1 = imag(t_s1)
+let re_second2 = real(t_s2)
+let im_second2 = imag(t_s2)
+let re_mirror1 = real(t_m1)
+let im_mirror1 = imag(t_m1)
+let re_mirror2 = real(t_m2)
+let im_mirror2 = imag(t_m2)
+let re_ota1 = real(a_1)
+let im_ota1 = imag(a_1)
+let re_ota2 = real(a_2)
+let im_ota2 = imag(a_2)
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt re_first1 im_first1 re_first2 im_first2 re_second1 im_second1 re_second2 im_second2
++ re_mirror1 im_mirror1 re_mirror2 im_mirror2 re_ota1 im_ota1 re_ota2 im_ota2
+rusage everything > rusage.txt
+.endc
+.end

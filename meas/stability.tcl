@@ -1,0 +1,120 @@
+# stability bench figures: phase margin, crossover and low-frequency gain of each loop
+source [file join [file dirname [info script]] waveform.tcl]
+source [file join [file dirname [info script]] modulator.tcl]
+
+namespace eval stability {
+    # integrator loops in phases 1 and 2, error-amplifier loops, open-loop OTA gains
+    variable loops {first1 first2 second1 second2 mirror1 mirror2}
+    variable amplifiers {ota1 ota2}
+}
+
+# Magnitude and unwrapped phase in degrees of the complex response NAME. The phase
+# starts in (-180, 180] at the lowest frequency and then moves by less than 180
+# degrees from one point to the next.
+proc stability::response {data name} {
+    set real_part [waveform::column $data re_$name]
+    set imaginary_part [waveform::column $data im_$name]
+    set magnitudes {}
+    set phases {}
+    set turns 0.0
+    set previous {}
+    foreach x $real_part y $imaginary_part {
+        if {!($x > -1e30 && $x < 1e30 && $y > -1e30 && $y < 1e30)} {
+            error "response '$name' holds '$x $y'"
+        }
+        set phase [expr {atan2($y, $x) * 180.0 / acos(-1)}]
+        if {$previous ne {}} {
+            while {$phase + $turns - $previous > 180.0} {
+                set turns [expr {$turns - 360.0}]
+            }
+            while {$phase + $turns - $previous <= -180.0} {
+                set turns [expr {$turns + 360.0}]
+            }
+        }
+        set previous [expr {$phase + $turns}]
+        lappend magnitudes [expr {hypot($x, $y)}]
+        lappend phases $previous
+    }
+    return [list $magnitudes $phases]
+}
+
+# Peak gain in dB, unity-gain frequency and phase margin of one loop. The crossing is
+# the first fall of the magnitude through 1 after its peak, interpolated in log
+# frequency. The peak stands in for the DC gain, because junction leakage at the
+# summing node takes the integrator loops' gain below 1 near DC at ff_hot.
+proc stability::margin {frequencies magnitudes phases} {
+    if {[llength $frequencies] < 2} {
+        error "the response has fewer than two points"
+    }
+    set peak 0.0
+    set start 0
+    foreach magnitude $magnitudes index [lsearch -all $magnitudes *] {
+        if {$magnitude > $peak} {
+            set peak $magnitude
+            set start $index
+        }
+    }
+    if {$peak <= 1.0} {
+        error "the loop gain peaks at [format %.3g $peak], below 1, so it has no crossover"
+    }
+    set previous_f {}
+    foreach f [lrange $frequencies $start end] magnitude [lrange $magnitudes $start end] phase [lrange $phases $start end] {
+        if {$f <= 0} {
+            error "frequency $f is not positive"
+        }
+        if {$previous_f ne {} && $previous_m >= 1.0 && $magnitude < 1.0} {
+            set share [expr {log($previous_m) / (log($previous_m) - log($magnitude))}]
+            set crossing [expr {exp(log($previous_f) + $share * (log($f) - log($previous_f)))}]
+            set crossing_phase [expr {$previous_p + $share * ($phase - $previous_p)}]
+            return [list [expr {20.0 * log10($peak)}] $crossing [expr {180.0 + $crossing_phase}]]
+        }
+        set previous_f $f
+        set previous_m $magnitude
+        set previous_p $phase
+    }
+    error "the loop gain stays above 1 up to [lindex $frequencies end] Hz"
+}
+
+proc stability::figures {data} {
+    variable loops
+    variable amplifiers
+
+    set frequencies [waveform::column $data frequency]
+    set result [dict create]
+    foreach name [concat $loops $amplifiers] {
+        lassign [stability::response $data $name] magnitudes phases
+        lassign [stability::margin $frequencies $magnitudes $phases] gain crossing margin
+        dict set result $name [dict create gain_db $gain crossing_hz $crossing margin_deg $margin]
+    }
+    return $result
+}
+
+# the worse of two loops, by phase margin
+proc stability::worst {loops first second} {
+    return [expr {min([dict get $loops $first margin_deg], [dict get $loops $second margin_deg])}]
+}
+
+proc stability::main {folder} {
+    set loops [stability::figures [waveform::read [file join $folder stability.txt]]]
+
+    waveform::figure pm_integrator1_deg [stability::worst $loops first1 first2]
+    waveform::figure pm_integrator2_deg [stability::worst $loops second1 second2]
+    waveform::figure pm_mirror_deg [stability::worst $loops mirror1 mirror2]
+    foreach name {first1 first2 second1 second2 mirror1 mirror2} {
+        waveform::figure pm_${name}_deg [dict get $loops $name margin_deg]
+        waveform::figure ugf_${name}_khz [expr {[dict get $loops $name crossing_hz] / 1e3}]
+        waveform::figure loop_gain_${name}_db [dict get $loops $name gain_db]
+    }
+    foreach name {ota1 ota2} {
+        waveform::figure gbw_${name}_khz [expr {[dict get $loops $name crossing_hz] / 1e3}]
+        waveform::figure gain_${name}_db [dict get $loops $name gain_db]
+    }
+    waveform::figure run_time_s [modulator::run_time [file join $folder rusage.txt]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "stability.tcl"} {
+    set folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : [info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {[catch {stability::main $folder} message]} {
+        waveform::fail $message
+    }
+}

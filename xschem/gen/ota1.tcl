@@ -1,0 +1,45 @@
+# ota1 device list; ota2 sources it with scale 0.5
+if {![info exists scale]} {
+    set scale 1
+    set mirror_side 13.1
+    set miller_side 10.8
+}
+proc w {width} {
+    return [format %g [expr {$width * $::scale}]]
+}
+
+note "Body-driven two-stage OTA: tail-less NMOS pair in deep n-well, enhanced body-driven PMOS mirror, Miller body-driven inverter"
+note "The error amplifier holds x at ref, the trip point of a replica of the second stage, which is where first sits when out is near mid-rail. So the mirror drains match."
+note "Cm ties y to x above about 100 kHz, so the inverting path sees a plain body-driven mirror near the loop crossover."
+foreach {name dir} {inp in inn in out out vbn in vbp in vdd inout vss inout} {
+    pin $name $dir
+}
+
+row "Input pair, deep n-well"
+nmos M1 nfet_01v8_lvt [w 14] 4 x vbn vss inn "L=4 for gmb/gds of 33, body at vcm"
+nmos M2 nfet_01v8_lvt [w 14] 4 first vbn vss inp "matches M1"
+
+row "Enhanced mirror"
+pmos M3 pfet_01v8_lvt [w 22] 0.5 x vbp vdd y "L=0.5: body pole near 4 MHz, 10x the density of L=1 at ss_cold"
+pmos M4 pfet_01v8_lvt [w 22] 0.5 first vbp vdd y "matches M3"
+cap Cm $mirror_side $mirror_side x y "350 fF in ota1, ties y to x at the loop crossover"
+
+# Error amplifier from unit devices, so its two sides match at equal bodies
+row "Error amplifier"
+foreach index {1 2 3 4} {
+    pmos MA$index pfet_01v8_lvt [w 3.5] 3 g vbp vdd x "plus side, unit, L=3 for an error-amplifier gain near 20"
+}
+foreach index {1 2 3 4} {
+    pmos MB$index pfet_01v8_lvt [w 3.5] 3 y vbp vdd ref "minus side, unit"
+}
+nmos M5 nfet_01v8_lvt [w 96] 8 g g vss vss "wide, so g sits near y and the pair never runs out of headroom"
+nmos M6 nfet_01v8_lvt [w 96] 8 y g vss vss "matches M5"
+
+row "Trip-point replica"
+nmos M7 nfet_01v8_lvt [w 2.4] 2 ref vbn vss ref "1/9 of M9, deep n-well"
+pmos M8 pfet_01v8_lvt [w 8.6] 0.5 ref vbp vdd ref "1/9 of M10"
+
+row "Second stage"
+nmos M9 nfet_01v8_lvt [w 21] 2 out vbn vss first "deep n-well, 1.4 uA at tt"
+pmos M10 pfet_01v8_lvt [w 76] 0.5 out vbp vdd first "L=0.5 keeps the body load on first near 90 fF"
+cap Cc $miller_side $miller_side out first "Miller, 240 fF in ota1"
