@@ -32,8 +32,8 @@ foreach index {1 2 3 4} {
 foreach index {1 2 3 4} {
     pmos MB$index pfet_01v8_lvt [w 3.5] 3 y vbp vdd ref "minus side, unit"
 }
-nmos M5 nfet_01v8_lvt [w 96] 8 g g vss vss "wide, so g sits near y and the pair never runs out of headroom"
-nmos M6 nfet_01v8_lvt [w 96] 8 y g vss vss "matches M5"
+nmos M5 nfet_01v8_lvt [w 48] 2 g g vss vss "L=2 keeps the pole at g near 1 MHz; at L=8 it gave a 40 kHz ring"
+nmos M6 nfet_01v8_lvt [w 48] 2 y g vss vss "matches M5"
 
 row "Trip-point replica"
 nmos M7 nfet_01v8_lvt [w 2.4] 2 ref vbn vss ref "1/9 of M9, deep n-well"

@@ -31,13 +31,23 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
   clk, bit, test_en --> levelshift (0.5 V to 1.8 V) --> testctl (1.8 V): count[8:0], done
 ```
 
-## Results
+## Pins
 
-The table is filled from the runs named in each row. Figures marked *schematic* are transistor-level runs of the
-xschem and SPICE netlists with estimated wire loads; nothing is extracted yet.
+| pin | domain | function |
+|---|---|---|
+| vdd, vss | 0.5 V | supply (0.45 V to 0.55 V) and ground |
+| vdd_test | 1.8 V | tester supply for the level shifters and the test-mode controller |
+| vin | analog | input, 0 to VDD, driven through 10 kOhm |
+| vref | analog | mid-rail reference through 10 kOhm, for the test-mode short and the references of the adder and the second integrator |
+| ibias | analog | 100 nA bias current into the chip |
+| clk | 0.5 V | 128 kHz clock |
+| t0 to t5 | 0.5 V | offset trim code, 32 injects nothing |
+| test_en | 0.5 V | test mode, Cs1 samples vref in place of vin |
+| bit | 0.5 V | bit stream, 1 selects the vdd rail |
+| clk_test, bit_test, test_en_test | 1.8 V | the same three signals shifted to the tester supply |
+| rst_n, count[8:0], done | 1.8 V | test-mode controller (rtl/testctl.sv): reset, ones over 256 cycles, and its flag |
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
+RESULTS_PLACEHOLDER
 
 ## Set-up
 
