@@ -39,8 +39,10 @@ nand2 p1 test_en_buf p1ref_b 6 2 0.42
 nand2 p2 bit_buf dhi_b 6 2 0.42
 nand2 p2 bit_b dlo_b 6 2 0.42
 
+# The comparator evaluates only between the early and late ends of phase 1. Left in
+# evaluation through phase 2, its latch lost its state once the adder's plates opened.
 row "Comparator clock"
-inv p1e_bst cmp_clk 1 2 0.42
+nor2 p1e p1_b cmp_clk 1 4 0.42
 
 row "Boosters"
 tripler p1e_b p1e_bst 14 14

@@ -35,11 +35,16 @@ foreach index {1 2 3 4} {
 nmos M5 nfet_01v8_lvt [w 48] 2 g g vss vss "L=2 keeps the pole at g near 1 MHz; at L=8 it gave a 40 kHz ring"
 nmos M6 nfet_01v8_lvt [w 48] 2 y g vss vss "matches M5"
 
+# The replica is one unit of each second-stage device, so the ratio holds in spite of the kit's width bins
 row "Trip-point replica"
-nmos M7 nfet_01v8_lvt [w 2.4] 2 ref vbn vss ref "1/9 of M9, deep n-well"
-pmos M8 pfet_01v8_lvt [w 8.6] 0.5 ref vbp vdd ref "1/9 of M10"
+nmos M7 nfet_01v8_lvt [w 3] 1 ref vbn vss ref "one unit of M9, deep n-well"
+pmos M8 pfet_01v8_lvt [w 8.6] 0.5 ref vbp vdd ref "one unit of M10"
 
 row "Second stage"
-nmos M9 nfet_01v8_lvt [w 21] 2 out vbn vss first "deep n-well, 1.4 uA at tt"
-pmos M10 pfet_01v8_lvt [w 76] 0.5 out vbp vdd first "L=0.5 keeps the body load on first near 90 fF"
+foreach index {1 2 3 4 5 6 7 8 9} {
+    nmos M9_$index nfet_01v8_lvt [w 3] 1 out vbn vss first "unit, deep n-well, L=1 W=3 leaves the least offset over corners"
+}
+foreach index {1 2 3 4 5 6 7 8 9} {
+    pmos M10_$index pfet_01v8_lvt [w 8.6] 0.5 out vbp vdd first "unit, L=0.5 keeps the body load on first near 90 fF"
+}
 cap Cc $miller_side $miller_side out first "Miller, 240 fF in ota1"
