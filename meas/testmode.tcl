@@ -3,29 +3,31 @@ source [file join [file dirname [info script]] modulator.tcl]
 
 namespace eval testmode {}
 
-# latched count once done is high, from the bridged outputs at the end of the record
-proc testmode::latched_count {data} {
+# latched count once done is high, from the bridged outputs at the end of the record;
+# the normal-mode controller's columns carry the suffix _normal
+proc testmode::latched_count {data {suffix ""}} {
     set supply [lindex [waveform::column $data v(vdd_test)] end]
     set threshold [expr {$supply / 2.0}]
     set times [waveform::column $data time]
-    set done [waveform::column $data v(done)]
+    set done [waveform::column $data v(done$suffix)]
     if {[llength [waveform::crossings $times $done $threshold rise]] == 0} {
-        error "done never rose"
+        error "done$suffix never rose"
     }
     if {[lindex $done end] < $threshold} {
-        error "done fell again before the end of the record"
+        error "done$suffix fell again before the end of the record"
     }
     set count 0
     for {set bit 8} {$bit >= 0} {incr bit -1} {
-        set level [lindex [waveform::column $data v(count$bit)] end]
+        set level [lindex [waveform::column $data v(count$bit$suffix)] end]
         set count [expr {2 * $count + ($level > $threshold ? 1 : 0)}]
     }
     return $count
 }
 
 proc testmode::main {folder} {
-    set test [testmode::latched_count [waveform::read [file join $folder test_mode.txt]]]
-    set normal [testmode::latched_count [waveform::read [file join $folder normal_mode.txt]]]
+    set data [waveform::read [file join $folder testmode.txt]]
+    set test [testmode::latched_count $data]
+    set normal [testmode::latched_count $data _normal]
     waveform::figure test_count $test
     waveform::figure normal_count $normal
     waveform::figure count_difference [expr {abs($test - $normal)}]
