@@ -56,5 +56,17 @@ pending:
 # the test command that CI runs
 check: test signoff pending
 
+# block benches at the crossings of the ranges, outside CI; doc/crossings.rst records the results
+CROSSINGS := signoff/crossings/blendsm-crossings.toml
+CROSSING_CORNERS := ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := clockgen comparator switch levelshift stability cmrr junction
+
+crossings: netlists
+	@set -o pipefail; for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done 2>&1 | tee build/crossings.log
+
 clean:
 	rm -rf build

@@ -8,6 +8,11 @@ proc w {width} {
     return [format %g [expr {$width * $::scale}]]
 }
 
+# minus-side error-amplifier units whose body is on first rather than ref
+if {![info exists minus_on_first]} {
+    set minus_on_first 0
+}
+
 note "Body-driven two-stage OTA: tail-less NMOS pair in deep n-well, enhanced body-driven PMOS mirror, Miller body-driven inverter"
 note "The error amplifier holds x at ref, the trip point of a replica of the second stage, which is where first sits when out is near mid-rail. So the mirror drains match."
 note "Cm ties y to x above about 100 kHz, so the inverting path sees a plain body-driven mirror near the loop crossover."
@@ -30,7 +35,11 @@ foreach index {1 2 3 4} {
     pmos MA$index pfet_01v8_lvt [w 3.5] 3 g vbp vdd x "plus side, unit, L=3 for an error-amplifier gain near 20"
 }
 foreach index {1 2 3 4} {
-    pmos MB$index pfet_01v8_lvt [w 3.5] 3 y vbp vdd ref "minus side, unit"
+    if {$index <= $minus_on_first} {
+        pmos MB$index pfet_01v8_lvt [w 3.5] 3 y vbp vdd first "minus side, unit on first, for DC gain"
+    } else {
+        pmos MB$index pfet_01v8_lvt [w 3.5] 3 y vbp vdd ref "minus side, unit"
+    }
 }
 nmos M5 nfet_01v8_lvt [w 48] 2 g g vss vss "L=2 keeps the pole at g near 1 MHz; at L=8 it gave a 40 kHz ring"
 nmos M6 nfet_01v8_lvt [w 48] 2 y g vss vss "matches M5"
