@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand and by
 behavioural calculation. Each finding below was checked against the kit's model cards and the plan's loop
 equations, and the plan was fixed before the circuits were drawn. A second reading of the plan and the
-specification added the cases numbered T1 onwards. The last column names the run or test that covers each case
-and where it stands today.
+specification added case T1, and the first whole-modulator runs changed the architecture in two places, T2 and
+T3, which were reviewed the same way. The last column names the run or test that covers each case and where it
+stands in the whole run at the commit that last edited this table (schematic figures).
 
 .. list-table::
    :header-rows: 1
@@ -22,27 +23,30 @@ and where it stands today.
      - Blocks density at ff_hot
      - The OTAs' non-inverting inputs and the sampling top plates sit at VCM (about 0.1 V) from the bias
        network. Every MOS carries its junction areas.
-     - The junction bench prints the current into ota1's inverting input and its offset at each corner
-       (budget 0.5 mV), and dc runs at ff_hot.
+     - The junction bench prints the offset from the summing node's current at each corner (budget 0.5 mV),
+       and dc runs at ff_hot. Met: 0.006, 0.002 and 0.46 mV at tt, ss_cold and ff_hot.
    * - R2
      - With the adder and the reference at mid-rail, the comparator's NMOS pair has 0.225 V of gate drive at
        ss_cold and its drain takes about 8 us to fall.
      - Blocks density at ss_cold
      - The adder's top plate and the comparator's reference input are reset to VDD in phase 2.
-     - The comparator bench prints the decision time for 1 mV at each corner (budget 300 ns).
+     - The comparator bench prints the decision time for 1 mV at each corner (budget 300 ns). Met: 39, 289
+       and 17 ns.
    * - R3
      - The vdd-side DAC switch with a 1.7 VDD gate leaves the plate 75 mV short of VDD at ss_cold.
      - Blocks density at ss_cold
      - Every switch that passes a level near VDD gets 2 VDD or more after charge sharing.
      - The switch bench prints Ron C of the vdd-side DAC switch with the plate at VDD at each corner
-       (budget 100 ns), and dc runs at ss_cold with input_fs 0.5.
+       (budget 100 ns), and dc runs at ss_cold with input_fs 0.5. Met: 5.4, 68.7 and 2.3 ns, and dc at ss_cold
+       is within 0.8% of FS.
    * - R4
      - Gate-delay non-overlap spreads 60 to 850 times between ss_cold and ff_hot.
      - Blocks density at ss_cold
      - Non-overlap and early-phase delays come from current-starved stages fed from the bias input. 0.5 V
        logic uses lvt devices at about 0.5 um length.
      - The clockgen bench prints both non-overlap gaps and the early-phase gap at each corner
-       (100 ns to 500 ns).
+       (100 ns to 500 ns). Met at the three corners (110 ns to 452 ns). At the fast process and 0.45 V, a
+       crossing outside CI, it is 68 ns and stands in the pending list.
    * - R5
      - One count of window-phase error on each side decides model agreement by chance.
      - Blocks model agreement
@@ -55,24 +59,28 @@ and where it stands today.
      - Leaves testmode_count with no margin
      - The normal-mode reading uses the same ramp, the same test_en timing and the controller's own 256
        cycles.
-     - The testmode bench.
+     - The testmode bench. Met: the counts differ by 1.
    * - R7
      - About 40 whole-modulator runs of 4 minutes each take CI past its time.
      - Risk of CI timing out
      - A 288-cycle run must take 2 minutes or less on one core. Command benches that chain runs get 60 minutes.
        Benches save only what they measure.
-     - Every bench prints run_time_s.
+     - Every bench prints run_time_s. Not met: a 288-cycle dc run takes about 300 s at tt, and the four attempts
+       are recorded in the failure notes. It stands in the pending list.
    * - R8
      - The first integrator settles in phase 2 with a feedback factor of 0.73, not 0.9, and reaches only 1.7%.
      - Degrades margin
      - GBW times the phase-2 feedback factor is 0.45 MHz or more, series switch RC 100 ns or less, slewing
        0.5 us or less.
-     - The settling bench prints the phase-2 settling error at each corner (budget 0.1%, held at ss_cold).
+     - The settling bench prints the phase-2 settling error at each corner (budget 0.1%, held at ss_cold). Not
+       met: 1.2%, 1.05% and 0.22% at tt, ss_cold and ff_hot, from a slow amplifier tail. It stands in the
+       pending list.
    * - R9
      - A 1 x 1 um MIM unit is 2.645 fF, not 2.56 fF, so the planned trim constant over-corrects by 3.3%.
      - Degrades offset_trimmed
      - Cs1, Cf1 and the trim array come from one unit, Cs1 is 312 units, and the procedure uses 312/256.
-     - The trim bench, and the trim procedure's unit tests.
+     - The trim bench, and the trim procedure's unit tests. Met: after trim the offset is 0.24% to 1.6% of FS
+       over eight samples, against 4%.
    * - R10
      - At ss_cold a -6 dBFS tone is 79.5 mV rms, and the planned noise total misses the 60 dB stretch row.
      - Stretch row only
@@ -86,3 +94,17 @@ and where it stands today.
      - Every test-mode run of the testmode and trim benches drives vin through its 10 kOhm to 0.75 VDD. Only
        the normal-mode reference run has the external short. The adder's input branch follows test_en too.
      - The testmode and trim benches.
+   * - T2
+     - With the top plates of Cs1 and Cs2 on vcm, each phase 1 kicks vcm by up to 150 mV. A follower that sinks
+       only 20 nA rectifies the kicks, vcm wanders by 100 mV, and both integrators overload (found in the first
+       whole-modulator run, count 163 of 192).
+     - Blocks density
+     - vcm comes from a push-pull follower whose sink turns on exponentially, on a 3.2 pF reservoir.
+     - The dc bench. Met at tt and ss_cold.
+   * - T3
+     - With the comparator clock the inverse of the early phase 1, the StrongARM stays in evaluation through phase
+       2. Once the adder's plates open, its inputs come within millivolts and the latch flips, so 17% of decisions
+       were wrong (found in the whole-modulator runs).
+     - Blocks density
+     - The comparator evaluates only between the early and late ends of phase 1, and the SR latch holds the bit.
+     - The dc bench. Met at tt and ss_cold.

@@ -1,0 +1,215 @@
+blendsm datasheet
+=================
+
+blendsm is a single-bit, second-order switched-capacitor delta-sigma modulator for SKY130 that runs from a 0.5 V
+rail. It samples a single-ended input at 128 kHz and puts out a bit stream whose ones density is vin/VDD, so full
+scale is ±VDD/2 about mid-rail and follows the supply. A test mode shorts the input to vref inside the chip, and a
+1.8 V controller counts ones over 256 cycles, from which the trim procedure picks the offset code in one pass.
+
+Every figure here is from transistor-level runs of the schematic netlists (xschem leaves and hand-written SPICE
+assemblies, with estimated wire loads); nothing is extracted yet. Each figure names its bench; the whole-run
+figures come from ``signoff run signoff/blendsm.toml`` at the commit that last edited this page, and the dc
+numbers are counts of 256 after 32 settling cycles.
+
+Operation
+---------
+
+Each clock period has two phases. In phase 1 (clk high) Cs1 samples vin against vcm, Cs2 samples x1 against vref,
+and the passive adder forms u + 8 x1 + 8 x2 on a top plate that phase 2 resets to VDD. The comparator decides in
+the gap between the early and late ends of phase 1, and its SR latch holds the bit for the rest of the period. In
+phase 2 Cs1's bottom plate goes to the rail that the bit selects (1 selects vdd) and both integrators update. All
+switches are NMOS with gates boosted to 2.2 VDD to 2.6 VDD.
+
+In test mode (test_en high) Cs1 and the adder's input branch take vref in place of vin. The controller waits 32
+cycles after its synchronised enable, counts ones over the next 256 rising clock edges, latches the 9-bit count and
+raises done. The trim code is 32 - round(1.21875 (count - 128)), clamped to 0 to 63, because one count is VDD/256
+and one trim step is VDD/312.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Domain
+     - Function
+   * - vdd, vss
+     - 0.5 V
+     - Supply (0.45 V to 0.55 V) and ground
+   * - vdd_test
+     - 1.8 V
+     - Tester supply for the level shifters and the controller
+   * - vin
+     - analog
+     - Input, 0 to VDD, through 10 kOhm
+   * - vref
+     - analog
+     - Mid-rail reference through 10 kOhm
+   * - ibias
+     - analog
+     - 100 nA into the chip
+   * - clk
+     - 0.5 V
+     - 128 kHz clock
+   * - t0 to t5
+     - 0.5 V
+     - Trim code, 32 injects nothing
+   * - test_en
+     - 0.5 V
+     - Test mode
+   * - bit
+     - 0.5 V
+     - Bit stream
+   * - clk_test, bit_test, test_en_test
+     - 1.8 V
+     - The same signals shifted to the tester supply
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Ones density error at -0.5, 0, +0.5 FS, % of FS
+     - 2
+     - 0.78, 0.78, 0.78
+     - 0.78, 0.78, 0
+     - 3.13, 2.34, 4.69 (misses)
+     - dc
+   * - Ones density error at -0.75, -0.25, +0.25, +0.75 FS, % of FS
+     - 2
+     - 0.78, 0, 0.78, 2.34 (misses at +0.75)
+     -
+     -
+     - dc
+   * - Power, uW
+     - 5
+     - 2.28 to 2.34
+     -
+     -
+     - dc
+   * - Start-up (states inside 10% to 90% of VDD), us
+     - 200
+     - 14 to 100 at four inputs, 1553 at -0.5 FS, not settled at +0.5 and +0.75 FS
+     - 69 at -0.5 FS, not settled at 0 and +0.5 FS
+     - 1912 at 0, not settled at -0.5 and +0.5 FS
+     - dc
+   * - Test-mode count against normal-mode count, counts
+     - 2
+     - 0
+     -
+     -
+     - testmode
+   * - Offset after trim, 8 samples, % of FS
+     - 4
+     - 0.15 to 2.70
+     -
+     -
+     - trim
+   * - Offset before trim, 8 samples, % of FS
+     - 20 (stretch)
+     - 1.28 to 8.05
+     -
+     -
+     - trim
+   * - Phase margin, first integrator, deg
+     - 45
+     - 53.0
+     - 51.5
+     - 62.4
+     - stability
+   * - Phase margin, second integrator, deg
+     - 45
+     - 61.1
+     - 59.7
+     - 75.8
+     - stability
+   * - Phase margin, error-amplifier loops, deg
+     - 45
+     - 55.5
+     - 58.3
+     - 59.5
+     - stability
+   * - DC CMRR of ota1, dB
+     - 30
+     - 31.6
+     - 32.3
+     - 31.8
+     - cmrr
+   * - ota1 DC gain, dB (plan: 40)
+     -
+     - 25.7
+     - 25.2
+     - 21.4
+     - stability
+   * - First integrator settling in phase 2, %
+     - 0.1
+     - 1.22
+     - 1.05
+     - 0.22
+     - settling
+   * - Junction offset at the summing node, mV
+     - 0.5
+     - 0.006
+     - 0.002
+     - 0.46
+     - junction
+   * - Non-overlap of the boosted phases, ns
+     - 100 to 500
+     - 226 to 274
+     - 417 to 452
+     - 110 to 144
+     - clockgen
+   * - Boosted line after charge sharing, VDD
+     - 2
+     - 2.56
+     - 2.65
+     - 2.22
+     - clockgen
+   * - Comparator decision on 1 mV, ns
+     - 300
+     - 39
+     - 289
+     - 17
+     - comparator
+   * - Ron C of the vdd-side DAC switch, ns
+     - 100
+     - 5.4
+     - 68.7
+     - 2.3
+     - switch
+   * - Level shifter delay, rise / fall, ns
+     - 1000
+     - 22 / 24
+     - 135 / 174
+     - 15 / 5
+     - levelshift
+   * - Level shifter idle current from vdd_test, nA
+     - 20
+     - 0.14
+     - 0.11
+     - 3.0
+     - levelshift
+   * - Trim charge error over codes 0, 31, 32, 33, 63, trim LSB
+     - 0.25
+     - 0.005
+     - 0.004
+     - 0.03
+     - trim_array
+
+Known limits
+------------
+
+The amplifiers reach about 26 dB of DC gain (36 dB in ota2 at tt and ss_cold) where the plan budgets 40 dB, so
+each integrator leaks a few percent a cycle. At tt and ss_cold the density still lands within 0.8% of FS at the
+three binding inputs, but at ff_hot, where the gain falls to about 20 dB, the error reaches 4.7% of FS, and at
++0.75 FS at tt the second integrator's output reaches its upper limit. The first integrator also settles with a
+slow tail of about 1% in phase 2. These rows, the crossings that miss, and the run time of the whole-modulator
+bench stand in ``signoff/pending`` with their figures.

@@ -47,7 +47,30 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
 | clk_test, bit_test, test_en_test | 1.8 V | the same three signals shifted to the tester supply |
 | rst_n, count[8:0], done | 1.8 V | test-mode controller (rtl/testctl.sv): reset, ones over 256 cycles, and its flag |
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from the whole `signoff run signoff/blendsm.toml` of the commit that last edited this
+table, on the schematic netlists (xschem leaves and hand-written SPICE assemblies with estimated wire loads).
+Nothing is extracted yet, and nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss,
+0.45 V, 0 C) and ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
+
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0.78, 0.78, 0.78 | 0.78, 0.78, 0 | **3.13, 2.34, 4.69** | dc |
+| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0.78, 0, 0.78, **2.34** | | | dc |
+| power, normal mode (uW) | 5 | 2.33 | | | dc |
+| test-mode count against the shorted normal-mode count (counts) | 2 | 0 | | | testmode |
+| offset after one trim pass, 8 samples (% of FS) | 4 | 0.15 to 2.70 | | | trim |
+| offset before trim, 8 samples (% of FS, stretch) | 20 | 1.28 to 8.05 | | | trim |
+| phase margin, first integrator (deg) | 45 | 53.0 | 51.5 | 62.4 | stability |
+| phase margin, second integrator (deg) | 45 | 61.1 | 59.7 | 75.8 | stability |
+| phase margin, error-amplifier loops (deg) | 45 | 55.5 | 58.3 | 59.5 | stability |
+| DC CMRR of ota1 (dB) | 30 | 31.6 | 32.3 | 31.8 | cmrr |
+| start-up (us) | 200 | 14 to 100 at -0.75, -0.25, 0, +0.25 FS; **1553** at -0.5; **never** at +0.5, +0.75 | 69 at -0.5 FS; **never** at 0, +0.5 | **1912** at 0; **never** at -0.5, +0.5 | dc |
+| run time of a 288-cycle dc run on one core (s) | 120 | **287 to 331** | 222 to 226 | 252 to 287 | dc |
+
+Figures in bold miss their limit and stand in `signoff/pending` with the reason. "Never" means that an
+integrator state still left 10% to 90% of VDD within the last 32 cycles of the record.
 
 ## Set-up
 
@@ -64,3 +87,11 @@ ngspice, xschem, Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
 blendsm needs the `signoff` tool, which judges the benches against the specification's limits at every corner.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending` with its reason, which `make check` prints at the end.
+
+## Documents
+
+- doc/datasheet.rst: operation, pins and the figures of every bench.
+- doc/design_review.rst: the review of the plan, each finding with the run that covers it.
+- doc/failures/: a short note on each design failure met so far, with its cause and fix.
+- doc/crossings.rst: the block benches at the crossings of the ranges (`make crossings`, outside CI).
+
