@@ -1,6 +1,13 @@
 #!/usr/bin/env tclsh
 # Generated schematics equal what their generators write now
 set root [file normalize [file join [file dirname [info script]] ..]]
+proc contents {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 set passed 0
 set failed 0
 
@@ -26,12 +33,8 @@ foreach {generator output} $generated {
         incr failed
         continue
     }
-    set handle [open $fresh r]
-    set new [read $handle]
-    close $handle
-    set handle [open $committed r]
-    set old [read $handle]
-    close $handle
+    set new [contents $fresh]
+    set old [contents $committed]
     if {$new eq $old} {
         puts "ok   $committed equals its generator's output"
         incr passed
@@ -61,12 +64,8 @@ foreach cellfile [lsort [glob -nocomplain [file join $root xschem gen *.tcl]]] {
         incr failed
         continue
     }
-    set handle [open $fresh r]
-    set new [read $handle]
-    close $handle
-    set handle [open $committed r]
-    set old [read $handle]
-    close $handle
+    set new [contents $fresh]
+    set old [contents $committed]
     if {$new eq $old} {
         puts "ok   xschem/$cell.sch equals what gen/schgen.tcl writes from gen/$cell.tcl"
         incr passed
