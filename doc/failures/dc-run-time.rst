@@ -6,7 +6,7 @@ full transistor netlist (dc at tt, input_fs 0.5, first-cut amplifiers) took 314 
 MOS, 238 of them in the clock generator's eight triplers, and every one of the sixteen boosted-line edges in a
 cycle forces short time steps in the whole matrix.
 
-Four attempts were made and measured:
+Five attempts were made and measured:
 
 1. Solver settings. KLU cut the run time by about 27% and is kept, with reltol 1e-3. Gear integration, a larger
    maximum step and looser tolerances gained little.
@@ -15,6 +15,9 @@ Four attempts were made and measured:
 3. A clock generator with a pumped rail in place of the triplers (see the note on it) cost a third of the CPU time
    per cycle but failed at ss_cold and ff_hot, so the tripler design stays.
 4. A maximum step of 200 ns in place of 50 ns, with scratch stand-in amplifiers, took 318 s against 327 s.
+5. A fourth pumped-rail clock generator (see the note on it) with 180 MOS in place of 240 took 290 s against 382 s
+   for the triplers at input_fs 0.5 under the same load. It cut the cost of each Newton iteration but hardly the
+   number of iterations, most of which come from the phase logic that both designs share.
 
-The row stays unmet, in the pending list, with the run time that each dc run prints. A further cut needs fewer
-boosted lines or fewer devices per line, which is a clock-generator redesign.
+The row stays unmet, in the pending list, with the run time that each dc run prints. A further cut needs a leaner
+phase logic as well as fewer devices in the boosted lines, which is a redesign of the whole clock generator.
