@@ -17,7 +17,8 @@ Five attempts were made and measured:
 4. A maximum step of 200 ns in place of 50 ns, with scratch stand-in amplifiers, took 318 s against 327 s.
 5. A fourth pumped-rail clock generator (see the note on it) with 180 MOS in place of 240 took 290 s against 382 s
    for the triplers at input_fs 0.5 under the same load. It cut the cost of each Newton iteration but hardly the
-   number of iterations, most of which come from the phase logic that both designs share.
+   number of iterations. On 40 cycles the phase logic that both designs share already costs more than three times
+   what a 120 s run allows the whole generator.
 
 The row stays unmet, in the pending list, with the run time that each dc run prints. A further cut needs a leaner
-phase logic as well as fewer devices in the boosted lines, which is a redesign of the whole clock generator.
+phase logic as well as lighter boosted-line drivers, which is a redesign of the whole clock generator.

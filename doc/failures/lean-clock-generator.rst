@@ -68,14 +68,15 @@ clock generator                                 run time (s) Newton iterations t
 =============================================== ============ ================= ==========
 triplers                                        53.7         60,013            9,177
 pumped rail (first variant)                     42.0         56,964            9,281
+kept logic, ideal drivers and rails             24.4         45,951            8,649
 ideal line sources with the same timing         13.9         37,416            10,058
 =============================================== ============ ================= ==========
 
-The ideal sources are a diagnostic only. The pumped rail cut the device count, and so the cost of each iteration,
-but hardly the iterations. On the clockgen bench the same split shows where they come from: with ideal line
-sources the bench takes 13,100 iterations, with the phase logic and ideal drivers and rails 24,400, and with the
-whole pumped design 29,400 (the triplers take 32,300). The kept logic, with its 80 MOS and slow starved edges,
-accounts for most of the generator's iterations.
+The last two rows are diagnostics only. The pumped rail cut the device count, and so the cost of each iteration,
+but hardly the iterations. The kept logic alone, with its 80 MOS and slow starved edges, adds 10.5 s and 8,500
+iterations to the ideal case, and the level shifters and pump add another 17.6 s and 11,000 iterations. A 288-cycle
+run of 120 s scales to 17 s for this deck, which leaves about 3 s for the whole generator, so the logic on its own
+is more than three times over.
 
 The whole 288-cycle dc run at tt, input_fs 0.5, under the same load, gave:
 
@@ -95,5 +96,5 @@ During start-up at ff_hot a line of each phase sat above VDD/2 for about 1 us (t
 node of the kept logic floats until its starved delay is triggered, and at ff_hot it leaks high while v3 is still
 too low for the shifters to hold their gate nodes, so both logic phases start high together.
 
-A 120 s run therefore needs a leaner phase logic as well as a shared rail, and a pump that is up within a few
-cycles at ss_cold. The tripler design stays, and the pumped version is not kept in the tree.
+A 120 s run therefore needs a generator whose logic and drivers together cost little more than ideal sources, and
+a rail that is up within a few cycles at ss_cold. The tripler design stays, and the pumped version is not kept in the tree.
