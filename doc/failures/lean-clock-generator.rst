@@ -57,8 +57,10 @@ First, the switch bench holds a fixed supply and measures the DAC switch in the 
 after the clock starts. From a cold start the pump needs 60 us to 140 us, because its nodes sit near 0.35 V at
 first, so the charge NMOS see little gate drive and the transfer PMOS see less. At ss_cold v3 had reached only
 0.33 V after 31 us and the bench found no measure, and at tt ron_c came out at 320 ns against 100 ns (gate_ratio
-2.07). At ff_hot the switch met both rows (4.4 ns, 2.34 VDD). The triplers boost from the first edge, so this bench
-has never needed any settling time. A pumped rail passes it only if it comes up within three cycles at ss_cold.
+2.07). At ff_hot the switch met both rows (4.4 ns, 2.34 VDD). A refill PMOS on each node, switched like the tripler's hold
+precharge, left v3 at 0.35 V after 31 us at ss_cold, because the standard-threshold transfer PMOS need more gate
+drive than the nodes have at first. The triplers boost from the first edge, so this bench has never needed any
+settling time. A pumped rail passes it only if it comes up within three cycles at ss_cold.
 
 Second, the run time fell by less than a quarter. On a 40-cycle copy of the dc deck at tt (one run at a time, with
 two other simulations sharing the machine) we measured:
