@@ -6,7 +6,7 @@ full transistor netlist (dc at tt, input_fs 0.5, first-cut amplifiers) took 314 
 MOS, 238 of them in the clock generator's eight triplers, and every one of the sixteen boosted-line edges in a
 cycle forces short time steps in the whole matrix.
 
-Five attempts were made and measured:
+Six attempts were made and measured:
 
 1. Solver settings. KLU cut the run time by about 27% and is kept, with reltol 1e-3. Gear integration, a larger
    maximum step and looser tolerances gained little.
@@ -19,6 +19,19 @@ Five attempts were made and measured:
    for the triplers at input_fs 0.5 under the same load. It cut the cost of each Newton iteration but hardly the
    number of iterations. On 40 cycles the phase logic that both designs share already costs more than three times
    what a 120 s run allows the whole generator.
+6. Solver shortcuts on short copies of the dc deck at tt. Device bypass (bypass = 1) ran 2.6 times faster on 40
+   cycles but moved x2 to its upper rail and changed the bit stream, so it is wrong for this circuit. A tighter
+   charge tolerance (chgtol 1e-15 and 1e-16) in place of a tighter trtol still lost two comparator decisions in 55
+   cycles at +0.75 FS.
 
-The row stays unmet, in the pending list, with the run time that each dc run prints. A further cut needs a leaner
-phase logic as well as lighter boosted-line drivers, which is a redesign of the whole clock generator.
+The dc deck now runs at trtol = 1, because at the default the solver steps across the comparator's regeneration
+and loses decisions (see the note on the comparator time step). On a 55-cycle copy at +0.75 FS that costs 1.6
+times the Newton iterations of the default (trtol 2 agreed in all 55 cycles at 1.47 times, trtol 3 lost three
+decisions). A whole 288-cycle run now takes 620 s to 720 s at tt with two or three other runs on the machine.
+
+The analysis that leaves the row out of reach on this netlist is the split above. With every boosted line and
+logic phase replaced by ideal sources, a diagnostic that no product run may use, the rest of the modulator alone
+takes 13.9 s for 40 cycles at the default trtol, about 99 s for 288 cycles, and 1.6 times that, about 160 s, at
+the trtol that correct decisions need. A 120 s run therefore needs a cheaper modulator core as well as a clock
+generator that costs almost nothing, and the row stays unmet, in the pending list, with the run time that each dc
+run prints.
