@@ -4,6 +4,12 @@
 .param test_mode=0
 .include benches/stimulus.inc
 
+* The comparator regenerates and resets within nanoseconds at edges that the clock
+* generator makes, which carry no breakpoint. At the default trtol of 7 the solver
+* steps across them and some decisions land in the wrong state, so the truncation
+* error is held 7 times tighter.
+.option trtol=1
+
 Vmode test_en 0 {vdd*test_mode}
 
 * the loop alone, so the shifters' edges don't slow the run

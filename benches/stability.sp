@@ -39,7 +39,7 @@ Cwire_sum sum 0 10f
 Cwire_x1 x1 0 20f
 
 * integrator2's sampling branch, its summing node held at vcm
-XCs2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=151 m=151
+XCs2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=76 m=76
 Xin2 on_1 bottom2 x1 0 switch
 Xref2 on_2 bottom2 vref 0 switch
 Xsample2 on_1 top2 vcm 0 switch
@@ -71,7 +71,7 @@ Vtwo on_2 0 {(phase - 1) * 2 * vdd}
 Vfloor off 0 0
 Vx1 x1 0 {vdd/2}
 
-XCs2 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=151 m=151
+XCs2 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=76 m=76
 XCf2 sum x2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=302 m=302
 Xin on_1 bottom x1 0 switch
 Xref on_2 bottom vref 0 switch

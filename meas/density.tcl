@@ -36,6 +36,11 @@ proc density_main {folder} {
     set current [expr {-[modulator::mean $times $supply_current $from $to]}]
     waveform::figure power_uw [expr {$vdd * $current * 1e6}]
 
+    # output headroom of both integrators, settled levels of the counted cycles
+    set instants [modulator::settled_instants $rising $ends $first $count]
+    set headroom [modulator::headroom $times [list $x1 $x2] $instants $vdd]
+    waveform::figure headroom_mv [expr {$headroom * 1e3}]
+
     set settled [modulator::startup_time $times $rising $ends $x1 $x2 $boosted $vdd]
     if {$settled < 0} {
         puts stderr "the modulator did not settle within the record, so start-up is given as the record length"

@@ -1,4 +1,4 @@
-# Modulator record measurements: bit count, boundary correction, start-up and power
+# Modulator record measurements: bit count, boundary correction, start-up, headroom and power
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval modulator {
@@ -123,6 +123,42 @@ proc modulator::peak {times values from to} {
         error "no samples between $from and $to"
     }
     return $highest
+}
+
+# Instants three quarters into each phase of the given cycles, where the integrator
+# outputs have settled. The kicks at the phase edges are left out on purpose, since
+# x1 dips below ground for a few nanoseconds at the start of a transfer.
+proc modulator::settled_instants {rising ends first count} {
+    if {$first + $count >= [llength $rising] || $first + $count > [llength $ends]} {
+        error "the record has no complete cycle [expr {$first + $count - 1}]"
+    }
+    set instants {}
+    for {set cycle $first} {$cycle < $first + $count} {incr cycle} {
+        set start [lindex $rising $cycle]
+        set middle [lindex $ends $cycle]
+        set next [lindex $rising [expr {$cycle + 1}]]
+        lappend instants [expr {$start + 0.75 * ($middle - $start)}]
+        lappend instants [expr {$middle + 0.75 * ($next - $middle)}]
+    }
+    return $instants
+}
+
+# least distance from either rail that any of the signals shows at the instants
+proc modulator::headroom {times signals instants vdd} {
+    if {[llength $instants] == 0} {
+        error "no instants to read the headroom at"
+    }
+    set least {}
+    foreach values $signals {
+        foreach at $instants {
+            set y [waveform::sample $times $values $at]
+            set distance [expr {min($y, $vdd - $y)}]
+            if {$least eq {} || $distance < $least} {
+                set least $distance
+            }
+        }
+    }
+    return $least
 }
 
 # mean of y between two times, trapezoidal

@@ -1,13 +1,18 @@
-* adder: passive charge-sharing sum u + 8 x1 + 8 x2 on a top plate reset to VDD
+* adder: passive charge-sharing sum u + 8 x1 + 16 x2 on a top plate reset to VDD
 .subckt adder vin vref x1 x2 top reference p1in_bst p1ref_bst p1_bst p2_bst vdd vss
 
-* weights 1 : 8 : 8 from 9, 72 and 72 units
+* input weight 1 (9 units), the unit that the other weights scale
 XCu top bottom_u sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=9 m=9
-XCx1 top bottom_x1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=72 m=72
-XCx2 top bottom_x2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=72 m=72
 
-* comparator reference side, the same 153 units held at vref
-XCref reference vref sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=153 m=153
+* x1 weight 8 (72 units), so a1 b1 = 2
+XCx1 top bottom_x1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=72 m=72
+
+* x2 weight 16 (144 units), so a1 a2 b2 = 1 with a2 = 1/4
+XCx2 top bottom_x2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=144 m=144
+
+* Reference side, 225 units held at vref, the same as the three input branches
+* together. Its reset charge and kickback then match the top plate's.
+XCref reference vref sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=225 m=225
 
 * phase 1: inputs
 Xu_in p1in_bst bottom_u vin vss switch

@@ -1,8 +1,11 @@
-* integrator2: second delaying integrator, a2 = Cs2/Cf2 = 1/2
+* integrator2: second delaying integrator, a2 = Cs2/Cf2 = 1/4
 .subckt integrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd vss
 
-* 151 and 302 units of 1 x 1 um: 0.40 pF and 0.80 pF
-XCs2 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=151 m=151
+* Cs2 is 76 units (0.20 pF) for a2 = 1/4, which halves the swing of x2 against
+* a2 = 1/2. The loop equations keep x2 within -0.05 to +0.19 FS at +-0.75 FS.
+XCs2 top bottom sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=76 m=76
+
+* Cf2 is 302 units (0.80 pF), the load that ota2's phase margin was set with
 XCf2 sum x2 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 mult=302 m=302
 
 * x1 against vref, so x1 centres at mid-rail

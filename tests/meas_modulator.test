@@ -112,6 +112,70 @@ test startup-3 {a record that never settles gives -1} -body {
     modulator::startup_time $times $rising $ends $x1 $x2 $boosted $vdd
 } -result -1
 
+test instants-1 {settled instants lie three quarters into each phase} -body {
+    lassign [clock_record 4 {0 0 0 0}] times clock
+    lassign [modulator::clock_edges $times $clock $vdd] rising falling
+    set ends [modulator::phase1_ends $rising $falling]
+    lmap at [modulator::settled_instants $rising $ends 1 2] {format %.2f $at}
+} -result {12.05 16.05 20.05 24.05}
+
+test instants-2 {a window past the record is an error} -body {
+    lassign [clock_record 4 {0 0 0 0}] times clock
+    lassign [modulator::clock_edges $times $clock $vdd] rising falling
+    set ends [modulator::phase1_ends $rising $falling]
+    modulator::settled_instants $rising $ends 1 3
+} -returnCodes error -match glob -result {*no complete cycle 3}
+
+# One signal sits 70 mV above vss at t = 5, the other 40 mV below vdd at t = 8.
+# Both spike closer to a rail between the instants 2, 5 and 8.
+set headroom_times {0 1 2 3 4 5 6 7 8 9 10}
+set headroom_low {0.25 0.25 0.25 0.001 0.25 0.07 0.25 0.25 0.30 0.25 0.25}
+set headroom_high {0.25 0.25 0.30 0.25 0.25 0.25 0.499 0.25 0.46 0.25 0.25}
+set headroom_instants {2 5 8}
+
+test headroom-1 {distance from vss at the instants} -body {
+    format %.4f [modulator::headroom $headroom_times [list $headroom_low] $headroom_instants $vdd]
+} -result 0.0700
+
+test headroom-2 {distance from vdd at the instants} -body {
+    format %.4f [modulator::headroom $headroom_times [list $headroom_high] $headroom_instants $vdd]
+} -result 0.0400
+
+test headroom-3 {the least of two signals, in both orders} -body {
+    list [format %.4f [modulator::headroom $headroom_times [list $headroom_low $headroom_high] $headroom_instants $vdd]] \
+         [format %.4f [modulator::headroom $headroom_times [list $headroom_high $headroom_low] $headroom_instants $vdd]]
+} -result {0.0400 0.0400}
+
+test headroom-4 {the least of two signals when the other one is the closer} -body {
+    set far {0.3 0.3 0.3 0.3 0.3 0.2 0.3 0.3 0.3 0.3 0.3}
+    list [format %.4f [modulator::headroom $headroom_times [list $headroom_low $far] $headroom_instants $vdd]] \
+         [format %.4f [modulator::headroom $headroom_times [list $far $headroom_low] $headroom_instants $vdd]]
+} -result {0.0700 0.0700}
+
+test headroom-5 {no instants is an error} -body {
+    modulator::headroom $headroom_times [list $headroom_low] {} $vdd
+} -returnCodes error -match glob -result {no instants*}
+
+test headroom-6 {an instant outside the record is an error} -body {
+    modulator::headroom $headroom_times [list $headroom_low] {2 11} $vdd
+} -returnCodes error -match glob -result {time 11 lies outside the record*}
+
+test headroom-7 {a garbled sample is an error} -body {
+    modulator::headroom {0 1 2} {{0.2 x 0.3}} {0.5} $vdd
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test headroom-8 {the dc script fails on a record without x2} -setup {
+    set lines [list " time v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.p2_bst) i(Vsupply)"]
+    for {set row 0} {$row < 4} {incr row} {
+        lappend lines " $row 0 0 0.5 0.25 0.25 0 0"
+    }
+    set folder [makeDirectory no_x2_run]
+    makeFile [join $lines "\n"] [file join $folder dc.txt]
+} -body {
+    list [catch {exec tclsh [file join [file dirname [info script]] .. meas density.tcl] $folder} message] \
+         [string match "*no vector 'v(xdut.x2)'*" $message]
+} -result {1 1}
+
 test runtime-1 {run time from the rusage report} -setup {
     set path [makeFile "Total analysis time (seconds) = 3.1\nTotal elapsed time (seconds) = 42.5 \n" rusage_ok.txt]
 } -body {

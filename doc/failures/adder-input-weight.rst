@@ -6,4 +6,7 @@ the cycles, so the count is 221 of 224. A behavioural run of the loop equations 
 the same drift of x2 with the input, and there an input weight of 2 in place of 1 in the adder centred x2 at
 every input. On transistors (scratch runs, Cu 18 units and the reference side 162 units) it did the opposite:
 x2 rose to 0.45 V on average and the count fell to 214 of 224 at +0.75 FS, and to 173 of 192 at +0.5 FS at
-ff_hot. The adder keeps 9 units, and the drift of x2 with the input on transistors is not explained yet.
+ff_hot. The adder keeps 9 units.
+
+The drift turned out to be lost comparator decisions in the simulation, not a property of the circuit. The note on
+the dc bench's time step gives the cause and the fix.
