@@ -14,8 +14,10 @@ nanoseconds at edges that the clock generator makes, so no breakpoint marks them
 the solver stepped 20 ns to 40 ns across them. Some latches then came out of the step in the wrong state. With
 trtol = 1 and the same 50 ns largest step, every one of 256 counted decisions agreed with its input, and a run with
 a 2 ns largest step agreed in all 11 cycles that it covered. A 10 ns largest step at the default trtol still lost 4
-decisions in 40 cycles. Two comparator changes tried on the wrong bits first (a clocked SR latch, and drain reset
-devices five times wider) changed nothing, as expected for a solver fault.
+decisions in 40 cycles. With trtol = 1, a 10 ns largest step gave the same 40 bits as a 50 ns one, and states
+within about 1 mV, so the solution has converged. Two comparator changes tried on the wrong bits first (a clocked
+SR latch, and drain reset devices five times wider) still lost 7 to 11 decisions in 95 cycles, as expected for a
+solver fault.
 
 The dc deck now sets trtol = 1. At +0.75 FS and tt, x2 sits 24 mV above vref on average with the old loop scaling
 (count 223 of 224) and 8 mV above with a2 = 1/4 (count 222), against 35 mV and 18 mV in the loop equations. The run
