@@ -8,17 +8,23 @@ scale is ±VDD/2 about mid-rail and follows the supply. A test mode shorts the i
 
 Every figure here is from transistor-level runs of the schematic netlists (xschem leaves and hand-written SPICE
 assemblies, with estimated wire loads); nothing is extracted yet. Each figure names its bench; the whole-run
-figures come from ``signoff run signoff/blendsm.toml`` at the commit that last edited this page, and the dc
-numbers are counts of 256 after 32 settling cycles.
+figures come from one whole ``signoff run signoff/blendsm.toml`` in a fresh clone of commit 113155e, the last change to
+any circuit, bench or measurement before this page was written, and the dc numbers are counts of 256 after 32
+settling cycles.
 
 Operation
 ---------
 
 Each clock period has two phases. In phase 1 (clk high) Cs1 samples vin against vcm, Cs2 samples x1 against vref,
-and the passive adder forms u + 8 x1 + 8 x2 on a top plate that phase 2 resets to VDD. The comparator decides in
+and the passive adder forms u + 8 x1 + 16 x2 on a top plate that phase 2 resets to VDD. The comparator decides in
 the gap between the early and late ends of phase 1, and its SR latch holds the bit for the rest of the period. In
 phase 2 Cs1's bottom plate goes to the rail that the bit selects (1 selects vdd) and both integrators update. All
 switches are NMOS with gates boosted to 2.2 VDD to 2.6 VDD.
+
+Both integrators have a gain of 1/4 a cycle (Cs1 312 units against Cf1 1248, Cs2 76 against Cf2 302, all of one
+1 x 1 um MIM unit), and the adder's branches are 9, 72 and 144 units against a 225-unit reference side. With these
+weights the noise transfer is (1 - z^-1)^2, and in the loop equations x2 stays within -0.05 FS to +0.19 FS of
+mid-rail for inputs up to ±0.75 FS, which leaves the second OTA well inside its output range.
 
 In test mode (test_en high) Cs1 and the adder's input branch take vref in place of vin. The controller waits 32
 cycles after its synchronised enable, counts ones over the next 256 rising clock edges, latches the 9-bit count and
@@ -79,62 +85,80 @@ Characteristics
      - Bench
    * - Ones density error at -0.5, 0, +0.5 FS, % of FS
      - 2
+     - 0.78, 1.56, 0.78
+     - 0.78, 0, 0.78
      - 0.78, 0.78, 0.78
-     - 0.78, 0.78, 0
-     - 3.13, 2.34, 4.69 (misses)
      - dc
    * - Ones density error at -0.75, -0.25, +0.25, +0.75 FS, % of FS
      - 2
-     - 0.78, 0, 0.78, 2.34 (misses at +0.75)
+     - 0.78, 1.56, 1.56, 1.56
+     -
+     -
+     - dc
+   * - Least settled distance of x1 and x2 from a rail at -0.5, 0, +0.5 FS, mV
+     - 50 (at least)
+     - 156, 151, 138
+     - 80, 92, 82
+     - 152, 159, 194
+     - dc
+   * - The same at -0.75, -0.25, +0.25, +0.75 FS, mV
+     - 50 (at least)
+     - 169, 154, 152, 171
      -
      -
      - dc
    * - Power, uW
      - 5
-     - 2.28 to 2.34
+     - 2.33
      -
      -
      - dc
-   * - Start-up (states inside 10% to 90% of VDD), us
+   * - Start-up (states inside 10% to 90% of VDD) at -0.5, 0, +0.5 FS, us
      - 200
-     - 14 to 100 at four inputs, 1553 at -0.5 FS, not settled at +0.5 and +0.75 FS
-     - 69 at -0.5 FS, not settled at 0 and +0.5 FS
-     - 1912 at 0, not settled at -0.5 and +0.5 FS
+     - 14, 69, 53
+     - 108, 76, 201 (misses at +0.5)
+     - 14, 14, 14
+     - dc
+   * - Run time of a 288-cycle dc run, one core, s
+     - 120
+     - 649 to 739 (misses)
+     - 489 to 521 (misses)
+     - 689 to 713 (misses)
      - dc
    * - Test-mode count against normal-mode count, counts
      - 2
-     - 0
+     - 0 (127 and 127)
      -
      -
      - testmode
    * - Offset after trim, 8 samples, % of FS
      - 4
-     - 0.15 to 2.70
+     - 0.17 to 0.74
      -
      -
      - trim
    * - Offset before trim, 8 samples, % of FS
      - 20 (stretch)
-     - 1.28 to 8.05
+     - 0.97 to 8.17
      -
      -
      - trim
    * - Phase margin, first integrator, deg
      - 45
-     - 53.0
-     - 51.5
-     - 62.4
+     - 55.0
+     - 53.5
+     - 63.5
      - stability
    * - Phase margin, second integrator, deg
      - 45
-     - 61.1
-     - 59.7
-     - 75.8
+     - 60.5
+     - 58.9
+     - 75.5
      - stability
    * - Phase margin, error-amplifier loops, deg
      - 45
-     - 55.5
-     - 58.3
+     - 55.1
+     - 54.4
      - 59.5
      - stability
    * - DC CMRR of ota1, dB
@@ -207,9 +231,13 @@ Characteristics
 Known limits
 ------------
 
-The amplifiers reach about 26 dB of DC gain (36 dB in ota2 at tt and ss_cold) where the plan budgets 40 dB, so
-each integrator leaks a few percent a cycle. At tt and ss_cold the density still lands within 0.8% of FS at the
-three binding inputs, but at ff_hot, where the gain falls to about 20 dB, the error reaches 4.7% of FS, and at
-+0.75 FS at tt the second integrator's output reaches its upper limit. The first integrator also settles with a
-slow tail of about 1% in phase 2. These rows, the crossings that miss, and the run time of the whole-modulator
-bench stand in ``signoff/pending`` with their figures.
+The amplifiers reach about 26 dB of DC gain (36 dB in ota2 at tt and ss_cold, about 21 dB for both at ff_hot)
+where the plan budgets 40 dB, so each integrator leaks a few percent a cycle. The density still lands within 1.6%
+of FS at tt and within 0.8% at ss_cold and ff_hot, and at tt the count sits one or two below ideal at every input,
+an input offset of about 1% of FS at code 32. The first integrator settles with a slow tail of about 1% in phase
+2. Start-up at ss_cold with +0.5 FS takes 201 us against 200 us. These rows, the crossings that miss, and the run
+time of the whole-modulator bench stand in ``signoff/pending`` with their figures.
+
+Every whole-modulator bench runs at trtol = 1. At ngspice's default the solver steps across the comparator's
+regeneration, which no source edge marks, and loses decisions (6 in 68 cycles at +0.75 FS, some with 160 mV at
+the input), which the loop then hides as a drift of x2. The tighter setting costs about 1.6 times the run time.

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
 behavioural calculation. Each finding below was checked against the kit's model cards and the plan's loop
 equations, and the plan was fixed before the circuits were drawn. A second reading of the plan and the
 specification added case T1, and the first whole-modulator runs changed the architecture in two places, T2 and
-T3, which were reviewed the same way. The last column names the run or test that covers each case and where it
+T3, which were reviewed the same way. The review of the first whole-modulator build added F1 to F12 to the plan,
+of which F1 and F3 are covered here so far, and the loop's runs after the rescaling added T4. The last column names the run or test that covers each case and where it
 stands in the whole run at the commit that last edited this table (schematic figures).
 
 .. list-table::
@@ -24,7 +25,8 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - The OTAs' non-inverting inputs and the sampling top plates sit at VCM (about 0.1 V) from the bias
        network. Every MOS carries its junction areas.
      - The junction bench prints the offset from the summing node's current at each corner (budget 0.5 mV),
-       and dc runs at ff_hot. Met: 0.006, 0.002 and 0.46 mV at tt, ss_cold and ff_hot.
+       and dc runs at ff_hot. Met: 0.006, 0.002 and 0.46 mV at tt, ss_cold and ff_hot, and the density at
+       ff_hot is within 0.78% of FS.
    * - R2
      - With the adder and the reference at mid-rail, the comparator's NMOS pair has 0.225 V of gate drive at
        ss_cold and its drain takes about 8 us to fall.
@@ -59,14 +61,15 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - Leaves testmode_count with no margin
      - The normal-mode reading uses the same ramp, the same test_en timing and the controller's own 256
        cycles.
-     - The testmode bench. Met: the counts differ by 1.
+     - The testmode bench. Met: the counts are equal (127 and 127).
    * - R7
      - About 40 whole-modulator runs of 4 minutes each take CI past its time.
      - Risk of CI timing out
      - A 288-cycle run must take 2 minutes or less on one core. Command benches that chain runs get 60 minutes.
        Benches save only what they measure.
-     - Every bench prints run_time_s. Not met: a 288-cycle dc run takes about 300 s at tt, and the four attempts
-       are recorded in the failure notes. It stands in the pending list.
+     - Every bench prints run_time_s. Not met: a 288-cycle dc run takes 650 s to 740 s at tt at the trtol that
+       T4 needs, and the six attempts and the analysis are recorded in the failure notes. It stands in the
+       pending list.
    * - R8
      - The first integrator settles in phase 2 with a feedback factor of 0.73, not 0.9, and reaches only 1.7%.
      - Degrades margin
@@ -79,7 +82,7 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - A 1 x 1 um MIM unit is 2.645 fF, not 2.56 fF, so the planned trim constant over-corrects by 3.3%.
      - Degrades offset_trimmed
      - Cs1, Cf1 and the trim array come from one unit, Cs1 is 312 units, and the procedure uses 312/256.
-     - The trim bench, and the trim procedure's unit tests. Met: after trim the offset is 0.24% to 1.6% of FS
+     - The trim bench, and the trim procedure's unit tests. Met: after trim the offset is 0.17% to 0.74% of FS
        over eight samples, against 4%.
    * - R10
      - At ss_cold a -6 dBFS tone is 79.5 mV rms, and the planned noise total misses the 60 dB stretch row.
@@ -100,11 +103,39 @@ stands in the whole run at the commit that last edited this table (schematic fig
        whole-modulator run, count 163 of 192).
      - Blocks density
      - vcm comes from a push-pull follower whose sink turns on exponentially, on a 3.2 pF reservoir.
-     - The dc bench. Met at tt and ss_cold.
+     - The dc bench. Met at the three corners.
    * - T3
      - With the comparator clock the inverse of the early phase 1, the StrongARM stays in evaluation through phase
        2. Once the adder's plates open, its inputs come within millivolts and the latch flips, so 17% of decisions
        were wrong (found in the whole-modulator runs).
      - Blocks density
      - The comparator evaluates only between the early and late ends of phase 1, and the SR latch holds the bit.
-     - The dc bench. Met at tt and ss_cold.
+     - The dc bench. Met at the three corners.
+   * - F1
+     - A 288-cycle run takes 260 s to 420 s on one core, 240 s of it in device loading, because 238 of about 370
+       MOS sit in the eight clock triplers. About 40 whole runs then take CI past 30 minutes on 8 cores.
+     - Risk of CI timing out
+     - Fewer devices and fewer internal edges per boosted line. A pumped rail shared by level-shifting drivers
+       was built and met every clockgen row at the three corners, but cut the run by only a quarter and failed
+       the switch bench, so the triplers stay.
+     - The dc bench's run_time_s. Not met, and out of reach on this netlist: with ideal sources in place of the
+       whole clock generator, a diagnostic only, the rest of the modulator still needs about 160 s at trtol 1.
+       It stands in the pending list.
+   * - F3
+     - At a2 = 1/2 the second integrator sits above 0.45 V in about half the cycles at +0.75 FS at tt, and the
+       loop equations leave only 0.125 FS of margin there.
+     - Blocks transfer_typical
+     - a2 = 1/4 (Cs2 76 units against Cf2 302) with the adder at 9 : 72 : 144 units, which keeps a1 b1 = 2 and
+       a1 a2 b2 = 1. The dc bench prints the least settled distance of x1 and x2 from either rail.
+     - The dc bench, rows headroom (every corner) and headroom_typical (tt), limit 50 mV. Met: 138 mV at least
+       at tt, 80 mV at ss_cold and 152 mV at ff_hot, and transfer_typical is met at all four inputs.
+   * - T4
+     - At the default trtol of 7 the solver steps 20 ns to 40 ns across the comparator's regeneration, which no
+       breakpoint marks, and some latches come out of the step in the wrong state. At +0.75 FS 6 of 68
+       decisions disagreed with the sign of the adder's output, for inputs of up to 162 mV, and the loop moved x2
+       to make up for the lost ones.
+     - Blocks density and transfer_typical
+     - The dc and testmode decks run at trtol = 1 (the trim bench uses the dc deck). Every counted decision then
+       agrees with its input, and a 10 ns largest step gives the same bits. Runs take about 1.6 times as long.
+     - The dc bench at every corner. Met: the density is within 0.78% of FS at ss_cold and ff_hot and within
+       1.56% at tt at all seven inputs.

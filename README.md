@@ -20,7 +20,7 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
                  v                                            v          |
            +-------------+      +-------------+      +----------------+  |
   vref --->| integrator1 |--x1->| integrator2 |--x2->|     adder      |--+--> comparator
-           | ota1, Cs1,  |      | ota2, Cs2,  |      | u + 8 x1 + 8 x2|
+           | ota1, Cs1,  |      | ota2, Cs2,  |      |u + 8 x1 + 16 x2|
            | Cf1, trim   |      | Cf2         |      +----------------+
            +-------------+      +-------------+
                  ^   ^                  ^
@@ -49,28 +49,38 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/blendsm.toml` of the commit that last edited this
-table, on the schematic netlists (xschem leaves and hand-written SPICE assemblies with estimated wire loads).
-Nothing is extracted yet, and nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss,
-0.45 V, 0 C) and ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
+Every figure below comes from one whole `signoff run signoff/blendsm.toml`, run by `.ci/run` in a fresh clone of
+commit 113155e, the last change to any circuit, bench or measurement before this table was written. It ran on the
+schematic netlists (xschem leaves and hand-written SPICE assemblies with estimated wire loads). Nothing is
+extracted yet, and nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C)
+and ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0.78, 0.78, 0.78 | 0.78, 0.78, 0 | **3.13, 2.34, 4.69** | dc |
-| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0.78, 0, 0.78, **2.34** | | | dc |
+| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0.78, 1.56, 0.78 | 0.78, 0, 0.78 | 0.78, 0.78, 0.78 | dc |
+| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0.78, 1.56, 1.56, 1.56 | | | dc |
+| headroom of the settled x1 and x2 at -0.5, 0, +0.5 FS (mV, at least) | 50 | 156, 151, 138 | 80, 92, 82 | 152, 159, 194 | dc |
+| headroom at -0.75, -0.25, +0.25, +0.75 FS (mV, at least) | 50 | 169, 154, 152, 171 | | | dc |
 | power, normal mode (uW) | 5 | 2.33 | | | dc |
-| test-mode count against the shorted normal-mode count (counts) | 2 | 0 | | | testmode |
-| offset after one trim pass, 8 samples (% of FS) | 4 | 0.15 to 2.70 | | | trim |
-| offset before trim, 8 samples (% of FS, stretch) | 20 | 1.28 to 8.05 | | | trim |
-| phase margin, first integrator (deg) | 45 | 53.0 | 51.5 | 62.4 | stability |
-| phase margin, second integrator (deg) | 45 | 61.1 | 59.7 | 75.8 | stability |
-| phase margin, error-amplifier loops (deg) | 45 | 55.5 | 58.3 | 59.5 | stability |
+| test-mode count against the shorted normal-mode count (counts) | 2 | 0 (127 and 127) | | | testmode |
+| offset after one trim pass, 8 samples (% of FS) | 4 | 0.17 to 0.74 | | | trim |
+| offset before trim, 8 samples (% of FS, stretch) | 20 | 0.97 to 8.17 | | | trim |
+| phase margin, first integrator (deg, at least) | 45 | 55.0 | 53.5 | 63.5 | stability |
+| phase margin, second integrator (deg, at least) | 45 | 60.5 | 58.9 | 75.5 | stability |
+| phase margin, error-amplifier loops (deg, at least) | 45 | 55.1 | 54.4 | 59.5 | stability |
 | DC CMRR of ota1 (dB) | 30 | 31.6 | 32.3 | 31.8 | cmrr |
-| start-up (us) | 200 | 14 to 100 at -0.75, -0.25, 0, +0.25 FS; **1553** at -0.5; **never** at +0.5, +0.75 | 69 at -0.5 FS; **never** at 0, +0.5 | **1912** at 0; **never** at -0.5, +0.5 | dc |
-| run time of a 288-cycle dc run on one core (s) | 120 | **287 to 331** | 222 to 226 | 252 to 287 | dc |
+| DC CMRR of ota1 at typical (dB, stretch) | 36 | **31.6** | | | cmrr |
+| DC CMRR of ota1, 8 mismatch samples (dB, stretch) | 30 | **27.5** to 43.9 (samples 2 and 6 miss) | | | cmrr |
+| start-up at -0.5, 0, +0.5 FS (us) | 200 | 14, 69, 53 | 108, 76, **201** | 14, 14, 14 | dc |
+| first integrator settling in phase 2 (%) | 0.1 | **1.22** | **1.05** | **0.22** | settling |
+| run time of a 288-cycle dc run on one core (s) | 120 | **649 to 739** | **489 to 521** | **689 to 713** | dc |
 
-Figures in bold miss their limit and stand in `signoff/pending` with the reason. "Never" means that an
-integrator state still left 10% to 90% of VDD within the last 32 cycles of the record.
+Figures in bold miss their limit and stand in `signoff/pending` with the reason, or are stretch rows, which gate
+nothing. The start-up figure still reads only the integrator states and one boosted line, so 14 us is the first
+clock edge. Every whole-modulator bench runs at trtol = 1, because at ngspice's default the solver loses comparator
+decisions (doc/failures has the note on the comparator time step). That makes each 288-cycle run 1.6 times longer,
+and the whole of `.ci/run` took 59 minutes on 8 cores with 379 CPU minutes, where the target is about 30 minutes.
+The rows model_agreement and sndr, the logic rows and the flow rows wait for their parts, as the pending list says.
 
 ## Set-up
 
