@@ -4,14 +4,14 @@
 .param enable=40u
 .include benches/stimulus.inc
 
-* Two modulators share the supply ramp, the clock and the enable edge. The first runs in
-* test mode with its input pin at 0.75 VDD, the second in normal mode with vin and vref
-* shorted outside the chip. Each has its own controller in one Icarus run, so both
-* counts cover the same cycles.
 * Both comparators regenerate at edges that no source marks, so the truncation error is
 * held as tight as in the dc deck, to avoid lost decisions.
 .option trtol=1
 
+* Two modulators share the supply ramp, the clock and the enable edge. The first runs in
+* test mode with its input pin at 0.75 VDD, the second in normal mode with vin and vref
+* shorted outside the chip. Each has its own controller in one Icarus run, so both
+* counts cover the same cycles.
 Vmode test_en 0 PWL(0 0 {enable} 0 {enable+20n} {vdd})
 Xtest vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit clk_test bit_test test_en_test
 + vdd vdd_test 0 blendsm
