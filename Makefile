@@ -23,12 +23,7 @@ build/rtl/testctl.vvp: rtl/testctl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# both controllers of the testmode bench in one simulation
-build/rtl/testctl_pair.vvp: rtl/testctl.sv benches/testctl_pair.sv
-	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
-
-rtl: build/rtl/testctl.vvp build/rtl/testctl_pair.vvp
+rtl: build/rtl/testctl.vvp
 
 # the whole modulator at typical
 run: netlists

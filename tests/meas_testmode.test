@@ -3,27 +3,17 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. meas testmode.tcl]
 
-# A record with both controllers' outputs: done rises at t = 2 unless told otherwise,
-# and each count shows from then on.
-proc readout_file {name count {normal {}} {done_rises 1} {normal_rises 1} {supply 1.8}} {
-    if {$normal eq {}} {
-        set normal $count
-    }
-    set header " time v(vdd_test)"
-    foreach suffix {"" _normal} {
-        append header " v(done$suffix)"
-        for {set bit 0} {$bit <= 8} {incr bit} {
-            append header " v(count$bit$suffix)"
-        }
+# a controller's record: done rises at t = 2 unless told otherwise, and the count shows from then on
+proc readout_file {name count {done_rises 1} {supply 1.8}} {
+    set header " time v(vdd_test) v(done)"
+    for {set bit 0} {$bit <= 8} {incr bit} {
+        append header " v(count$bit)"
     }
     set rows [list $header]
     foreach t {0 1 2 3} {
-        set row " $t $supply"
-        foreach value [list $count $normal] rises [list $done_rises $normal_rises] {
-            append row " [expr {$rises && $t >= 2 ? $supply : 0}]"
-            for {set bit 0} {$bit <= 8} {incr bit} {
-                append row " [expr {$t >= 2 && (($value >> $bit) & 1) ? $supply : 0}]"
-            }
+        set row " $t $supply [expr {$done_rises && $t >= 2 ? $supply : 0}]"
+        for {set bit 0} {$bit <= 8} {incr bit} {
+            append row " [expr {$t >= 2 && (($count >> $bit) & 1) ? $supply : 0}]"
         }
         lappend rows $row
     }
@@ -37,29 +27,26 @@ test count-1 {a latched count reads back bit by bit, MSB included} -body {
 } -result {129 256 6}
 
 test count-2 {the threshold follows the tester supply} -body {
-    testmode::latched_count [waveform::read [readout_file d.txt 200 {} 1 1 1.62]]
+    testmode::latched_count [waveform::read [readout_file d.txt 200 1 1.62]]
 } -result 200
 
 test count-3 {a record where done never rose is an error} -body {
-    testmode::latched_count [waveform::read [readout_file e.txt 128 {} 0]]
+    testmode::latched_count [waveform::read [readout_file e.txt 128 0]]
 } -returnCodes error -result {done never rose}
 
-test count-4 {each controller is read from its own columns} -body {
-    set data [waveform::read [readout_file f.txt 129 200]]
-    list [testmode::latched_count $data] [testmode::latched_count $data _normal]
-} -result {129 200}
-
-test count-5 {a normal-mode controller that never finished is an error} -body {
-    testmode::latched_count [waveform::read [readout_file g.txt 128 128 1 0]] _normal
-} -returnCodes error -result {done_normal never rose}
-
-proc run_main {test normal} {
+# one run folder with a record and a run time
+proc run_folder {count seconds} {
     set folder [makeDirectory run_[clock clicks]]
-    file copy [readout_file t.txt $test $normal] [file join $folder testmode.txt]
+    file copy [readout_file t.txt $count] [file join $folder testmode.txt]
     set handle [open [file join $folder rusage.txt] w]
-    puts $handle "Total elapsed time (seconds) = 100"
+    puts $handle "Total elapsed time (seconds) = $seconds"
     close $handle
-    return [exec tclsh [file join [file dirname [info script]] .. meas testmode.tcl] $folder]
+    return $folder
+}
+
+proc run_main {test normal {test_seconds 100} {normal_seconds 100}} {
+    set script [file join [file dirname [info script]] .. meas testmode.tcl]
+    return [exec tclsh $script [run_folder $test $test_seconds] [run_folder $normal $normal_seconds]]
 }
 
 test main-1 {the difference is the same in both orders} -body {
@@ -67,9 +54,19 @@ test main-1 {the difference is the same in both orders} -body {
          [regexp -inline {count_difference = \S+} [run_main 128 131]]
 } -result {{{count_difference = 3}} {{count_difference = 3}}}
 
-test main-2 {a missing record fails the script} -body {
-    set folder [makeDirectory empty_run]
-    catch {exec tclsh [file join [file dirname [info script]] .. meas testmode.tcl] $folder} message
+test main-2 {each count comes from its own run} -body {
+    set output [run_main 129 200]
+    list [regexp -inline {test_count = \S+} $output] [regexp -inline {normal_count = \S+} $output]
+} -result {{{test_count = 129}} {{normal_count = 200}}}
+
+test main-3 {the run time is the longer run, in both orders} -body {
+    list [regexp -inline {run_time_s = \S+} [run_main 128 128 300 100]] \
+         [regexp -inline {run_time_s = \S+} [run_main 128 128 100 300]]
+} -result {{{run_time_s = 300}} {{run_time_s = 300}}}
+
+test main-4 {a missing record fails the script} -body {
+    set empty [makeDirectory empty_run]
+    catch {exec tclsh [file join [file dirname [info script]] .. meas testmode.tcl] $empty [run_folder 128 100]} message
     string match "*no data file*" $message
 } -result 1
 
