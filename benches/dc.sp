@@ -15,12 +15,15 @@ Vmode test_en 0 {vdd*test_mode}
 * the loop alone, so the shifters' edges don't slow the run
 Xdut vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit vdd 0 modulator
 
-.save v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) v(xdut.p2_bst) i(Vsupply)
+.save v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) i(Vsupply)
++ v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.xintegrator1.xota.y) v(xdut.xintegrator2.xota.y)
++ v(xdut.p1e_bst) v(xdut.p1_bst) v(xdut.p1in_bst) v(xdut.p1ref_bst) v(xdut.p2e_bst) v(xdut.p2_bst)
++ v(xdut.dhi_bst) v(xdut.dlo_bst) v(xdut.cmp_clk)
 .control
-tran 20n 2.272m 0 50n
+tran 20n 2.272m 0 200n
 set wr_singlescale
 set wr_vecnames
-wrdata dc.txt v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) v(xdut.p2_bst) i(Vsupply)
+wrdata dc.txt v(clk) v(bit) v(vdd) v(input) v(xdut.x1) v(xdut.x2) i(Vsupply) v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.xintegrator1.xota.y) v(xdut.xintegrator2.xota.y) v(xdut.p1e_bst) v(xdut.p1_bst) v(xdut.p1in_bst) v(xdut.p1ref_bst) v(xdut.p2e_bst) v(xdut.p2_bst) v(xdut.dhi_bst) v(xdut.dlo_bst) v(xdut.cmp_clk)
 rusage everything > rusage.txt
 .endc
 .end

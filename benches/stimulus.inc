@@ -13,6 +13,10 @@ Rinput input vin 10k
 Vmid mid 0 {vdd/2}
 Rmid mid vref 10k
 
+* pad and ESD capacitance of each analog pin, an estimate
+Cpad_vin vin 0 1p
+Cpad_vref vref 0 1p
+
 * 128 kHz clock with 20 ns edges, first rising edge half a period after the ramp
 Vclock clk_source 0 PULSE(0 {vdd} {ramp+period/2} 20n 20n {period/2-20n} {period})
 Rclock clk_source clk 1k

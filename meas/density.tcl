@@ -8,7 +8,6 @@ proc density_main {folder} {
     set bit [waveform::column $data v(bit)]
     set x1 [waveform::column $data v(xdut.x1)]
     set x2 [waveform::column $data v(xdut.x2)]
-    set boosted [waveform::column $data v(xdut.p2_bst)]
     set supply_current [waveform::column $data i(Vsupply)]
     set vdd [lindex [waveform::column $data v(vdd)] end]
     set input [lindex [waveform::column $data v(input)] end]
@@ -41,12 +40,68 @@ proc density_main {folder} {
     set headroom [modulator::headroom $times [list $x1 $x2] $instants $vdd]
     waveform::figure headroom_mv [expr {$headroom * 1e3}]
 
-    set settled [modulator::startup_time $times $rising $ends $x1 $x2 $boosted $vdd]
-    if {$settled < 0} {
-        puts stderr "the modulator did not settle within the record, so start-up is given as the record length"
-        set settled [lindex $times end]
+    set early [waveform::column $data v(xdut.p1e_bst)]
+    set comparator [waveform::column $data v(xdut.cmp_clk)]
+    set margin [modulator::decision_margin $times $early $comparator $rising $vdd $first $count]
+    waveform::figure decision_margin_ns [expr {$margin * 1e9}]
+
+    # start-up, over every complete cycle of the record
+    set cycles [expr {min([llength $ends], [llength $rising] - 1)}]
+    set edges [lrange $rising 0 $cycles]
+    set bits {}
+    set x1_levels {}
+    set x1_settled {}
+    set x2_settled {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set next [lindex $rising [expr {$cycle + 1}]]
+        lappend bits [expr {[waveform::sample $times $bit $next] > $vdd / 2.0 ? 1 : 0}]
+        lappend x1_levels [modulator::phase1_value $times $x1 $rising $ends $cycle]
     }
-    waveform::figure startup_us [expr {$settled * 1e6}]
+    set instants [modulator::settled_instants $rising $ends 0 $cycles]
+    foreach at $instants {
+        lappend x1_settled [waveform::sample $times $x1 $at]
+        lappend x2_settled [waveform::sample $times $x2 $at]
+    }
+
+    set bias {}
+    foreach node {v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.xintegrator1.xota.y) v(xdut.xintegrator2.xota.y)} {
+        lappend bias [waveform::column $data $node]
+    }
+    set flag_lists [list [modulator::bias_flags $times $edges $bias]]
+
+    # phase-1 lines end at the clock's fall, phase-2 lines at the next rise; the DAC
+    # lines are judged only in the cycles whose decision selects them
+    set lines {}
+    foreach {line phase selection} {p1e_bst 1 always p1_bst 1 always p1in_bst 1 always
+                                    p2e_bst 2 always p2_bst 2 always dhi_bst 2 one dlo_bst 2 zero
+                                    p1ref_bst 1 never} {
+        set values [waveform::column $data v(xdut.$line)]
+        lappend lines $values
+        if {$selection eq "never"} {
+            continue
+        }
+        set levels {}
+        set selected {}
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            set end [expr {$phase == 1 ? [lindex $ends $cycle] : [lindex $rising [expr {$cycle + 1}]]}]
+            lappend levels [waveform::sample $times $values [expr {$end - 20e-9}]]
+            set decision [lindex $bits $cycle]
+            lappend selected [expr {$selection eq "always" || ($selection eq "one") == $decision}]
+        }
+        lappend flag_lists [modulator::line_flags $levels $selected]
+    }
+    waveform::figure boost_peak_v [modulator::highest $lines]
+
+    lappend flag_lists [modulator::envelope_flags $x1_settled $vdd]
+    lappend flag_lists [modulator::envelope_flags $x2_settled $vdd]
+    lappend flag_lists [modulator::count_flags $bits $x1_levels [expr {$corrected / double($count)}] $vdd]
+
+    set settled [modulator::startup_time $edges $flag_lists]
+    if {$settled < 0} {
+        puts stderr "the modulator had not settled 32 cycles before the end of the record, so no start-up time is given"
+    } else {
+        waveform::figure startup_us [expr {$settled * 1e6}]
+    }
 
     waveform::figure run_time_s [modulator::run_time [file join $folder rusage.txt]]
 }

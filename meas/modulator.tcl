@@ -7,6 +7,9 @@ namespace eval modulator {
 
     # Cf1/Cs1, 1248 over 312 units
     variable feedback_ratio 4.0
+
+    # cycles that a start-up condition must hold at the end of the record
+    variable settled_cycles 32
 }
 
 # rising and falling clock edges at half the supply
@@ -75,52 +78,220 @@ proc modulator::density_offset_pct {ones count input vdd} {
     return [expr {($measured - $ideal) * 100.0}]
 }
 
-# Start-up ends at the first rising edge after which, in every cycle to the end
-# of the record, both integrators sit inside 10% to 90% of VDD in phase 1 and
-# the boosted gate's phase-2 peak lies within 5% of its final value.
-proc modulator::startup_time {times rising ends x1 x2 boosted vdd} {
-    set cycles [llength $ends]
-    if {$cycles < 40} {
-        error "start-up needs at least 40 complete cycles, the record has $cycles"
-    }
-
-    set peaks {}
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set from [lindex $ends $cycle]
-        set to [expr {$cycle + 1 < [llength $rising] ? [lindex $rising [expr {$cycle + 1}]] : [lindex $times end]}]
-        lappend peaks [modulator::peak $times $boosted $from $to]
-    }
-    set tail [lsort -real [lrange $peaks end-31 end]]
-    set final [lindex $tail 16]
-
-    set settled_from $cycles
-    for {set cycle [expr {$cycles - 1}]} {$cycle >= 0} {incr cycle -1} {
-        set value1 [modulator::phase1_value $times $x1 $rising $ends $cycle]
-        set value2 [modulator::phase1_value $times $x2 $rising $ends $cycle]
-        set peak [lindex $peaks $cycle]
-        set inside [expr {$value1 > 0.1 * $vdd && $value1 < 0.9 * $vdd
-                          && $value2 > 0.1 * $vdd && $value2 < 0.9 * $vdd
-                          && abs($peak - $final) <= 0.05 * $final}]
-        if {!$inside} {
+# Start-up ends at the first rising edge from which every one of these holds to the end
+# of the record: the bias nodes' cycle means within 1% of their final band, each
+# boosted line's phase-end level within 3% of its final level, both integrators' settled
+# levels inside their steady envelope, and the boundary-corrected count of every 32
+# cycles from there within one of the final density. A condition must hold over the
+# last 32 cycles at least, or the record never settled and -1 is returned.
+# first index from which every entry of a 0/1 list is 1, or -1
+proc modulator::settled_from {flags} {
+    variable settled_cycles
+    set cycles [llength $flags]
+    set from $cycles
+    for {set index [expr {$cycles - 1}]} {$index >= 0} {incr index -1} {
+        if {![lindex $flags $index]} {
             break
         }
-        set settled_from $cycle
+        set from $index
     }
-    if {$settled_from >= $cycles - 32} {
+    if {$from > $cycles - $settled_cycles} {
         return -1
     }
-    return [lindex $rising $settled_from]
+    return $from
 }
 
-proc modulator::peak {times values from to} {
-    set highest -1e99
-    foreach t $times y $values {
-        if {$t >= $from && $t <= $to && $y > $highest} {
-            set highest $y
+proc modulator::median {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
+# mean of y over each interval between successive edges, in one pass
+proc modulator::cycle_means {times values edges} {
+    set means {}
+    set index 0
+    set count [llength $times]
+    foreach from [lrange $edges 0 end-1] to [lrange $edges 1 end] {
+        if {$to <= $from} {
+            error "edges out of order at $from"
+        }
+        set area 0.0
+        while {$index + 1 < $count && [lindex $times [expr {$index + 1}]] <= $from} {
+            incr index
+        }
+        set j $index
+        while {$j + 1 < $count && [lindex $times $j] < $to} {
+            set t0 [lindex $times $j]
+            set t1 [lindex $times [expr {$j + 1}]]
+            set y0 [lindex $values $j]
+            set y1 [lindex $values [expr {$j + 1}]]
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            if {$b > $a} {
+                set ya [expr {$y0 + ($y1 - $y0) * ($a - $t0) / ($t1 - $t0)}]
+                set yb [expr {$y0 + ($y1 - $y0) * ($b - $t0) / ($t1 - $t0)}]
+                set area [expr {$area + 0.5 * ($ya + $yb) * ($b - $a)}]
+            }
+            incr j
+        }
+        if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+            error "cycle $from to $to lies outside the record"
+        }
+        lappend means [expr {$area / ($to - $from)}]
+    }
+    return $means
+}
+
+# per cycle: every bias node's cycle mean inside the band of its last cycles' means,
+# widened by 1% of their median; the band, not one final value, because vcm carries a
+# ripple that follows the bit pattern
+proc modulator::bias_flags {times rising nodes} {
+    variable settled_cycles
+    set node_flags {}
+    foreach values $nodes {
+        set means [modulator::cycle_means $times $values $rising]
+        set tail [lrange $means end-[expr {$settled_cycles - 1}] end]
+        set margin [expr {0.01 * abs([modulator::median $tail])}]
+        set low [expr {[tcl::mathfunc::min {*}$tail] - $margin}]
+        set high [expr {[tcl::mathfunc::max {*}$tail] + $margin}]
+        set flags {}
+        foreach mean $means {
+            lappend flags [expr {$mean >= $low && $mean <= $high}]
+        }
+        lappend node_flags $flags
+    }
+    set flags {}
+    for {set cycle 0} {$cycle < [llength $rising] - 1} {incr cycle} {
+        set inside 1
+        foreach node $node_flags {
+            set inside [expr {$inside && [lindex $node $cycle]}]
+        }
+        lappend flags $inside
+    }
+    return $flags
+}
+
+# per cycle: a boosted line's level 20 ns before its phase ends within 3% of its final
+# level, the median of the last cycles in which it is selected; unselected cycles pass
+proc modulator::line_flags {levels selected} {
+    variable settled_cycles
+    set chosen {}
+    foreach level [lrange $levels end-[expr {$settled_cycles - 1}] end] \
+            use [lrange $selected end-[expr {$settled_cycles - 1}] end] {
+        if {$use} {
+            lappend chosen $level
         }
     }
-    if {$highest == -1e99} {
-        error "no samples between $from and $to"
+    if {[llength $chosen] == 0} {
+        error "a boosted line is never selected in the last $settled_cycles cycles"
+    }
+    set final [modulator::median $chosen]
+    set flags {}
+    foreach level $levels use $selected {
+        lappend flags [expr {!$use || abs($level - $final) <= 0.03 * $final}]
+    }
+    return $flags
+}
+
+# per cycle: both settled levels of a state inside the range of its last 64 cycles,
+# widened by 5% of VDD on each side
+proc modulator::envelope_flags {levels vdd} {
+    set tail [lsort -real [lrange $levels end-127 end]]
+    set low [expr {[lindex $tail 0] - 0.05 * $vdd}]
+    set high [expr {[lindex $tail end] + 0.05 * $vdd}]
+    set flags {}
+    foreach {first second} $levels {
+        lappend flags [expr {$first >= $low && $first <= $high && $second >= $low && $second <= $high}]
+    }
+    return $flags
+}
+
+# per cycle: the corrected count of the 32 cycles from there within one of the final
+# density; cycles too late for a whole window pass
+proc modulator::count_flags {bits x1_values density vdd} {
+    variable settled_cycles
+    variable feedback_ratio
+    set cycles [llength $bits]
+    set flags {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set last [expr {$cycle + $settled_cycles}]
+        if {$last >= [llength $x1_values]} {
+            lappend flags 1
+            continue
+        }
+        set ones 0
+        foreach bit [lrange $bits $cycle [expr {$last - 1}]] {
+            incr ones $bit
+        }
+        set change [expr {[lindex $x1_values $last] - [lindex $x1_values $cycle]}]
+        set corrected [expr {$ones + $feedback_ratio * $change / $vdd}]
+        lappend flags [expr {abs($corrected - $settled_cycles * $density) <= 1.0}]
+    }
+    return $flags
+}
+
+# the latest of the conditions' settled cycles, as the time of its rising edge, or -1
+proc modulator::startup_time {rising flag_lists} {
+    set latest 0
+    foreach flags $flag_lists {
+        set from [modulator::settled_from $flags]
+        if {$from < 0} {
+            return -1
+        }
+        set latest [expr {max($latest, $from)}]
+    }
+    return [lindex $rising $latest]
+}
+
+# Least time from the early phase's fall (the top plates opening) to the comparator
+# clock's rise, both at half the supply, over the given cycles. It is negative where
+# the comparator fires while the plates are still closed.
+proc modulator::decision_margin {times early comparator rising vdd first count} {
+    if {$first + $count >= [llength $rising]} {
+        error "the record has no complete cycle [expr {$first + $count - 1}]"
+    }
+    set falls [waveform::crossings $times $early [expr {$vdd / 2.0}] fall]
+    set rises [waveform::crossings $times $comparator [expr {$vdd / 2.0}] rise]
+    set least {}
+    for {set cycle $first} {$cycle < $first + $count} {incr cycle} {
+        set from [lindex $rising $cycle]
+        set to [lindex $rising [expr {$cycle + 1}]]
+        set opened {}
+        set fired {}
+        foreach t $falls {
+            if {$t > $from && $t < $to} {
+                set opened $t
+                break
+            }
+        }
+        foreach t $rises {
+            if {$t > $from && $t < $to} {
+                set fired $t
+                break
+            }
+        }
+        if {$opened eq {} || $fired eq {}} {
+            error "cycle $cycle has no early-phase fall or no comparator clock rise"
+        }
+        set margin [expr {$fired - $opened}]
+        if {$least eq {} || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
+# highest value of any of the signals over the whole record
+proc modulator::highest {signals} {
+    set highest {}
+    foreach values $signals {
+        if {[llength $values] == 0} {
+            error "an empty signal has no highest value"
+        }
+        set top [tcl::mathfunc::max {*}$values]
+        if {$highest eq {} || $top > $highest} {
+            set highest $top
+        }
     }
     return $highest
 }

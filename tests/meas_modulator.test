@@ -74,42 +74,175 @@ test mean-2 {an empty window is an error} -body {
     modulator::mean {0 1 2} {0 1 2} 2 2
 } -returnCodes error -match glob -result {empty averaging window*}
 
-# integrators that leave the rails at a known cycle
-proc startup_record {cycles settle} {
-    global period vdd
-    lassign [clock_record $cycles [lrepeat $cycles 0]] times clock
-    set x1 {}
-    set x2 {}
-    set boosted {}
-    foreach t $times {
-        set cycle [expr {int(($t - 1.0) / $period)}]
-        lappend x1 [expr {$cycle < $settle ? 0.02 : 0.26}]
-        lappend x2 [expr {$cycle < $settle - 2 ? 0.49 : 0.24}]
-        lappend boosted [expr {$cycle < 5 ? 0.7 : 1.0}]
+test settled-1 {settled from the first index of the final run of ones} -body {
+    list [modulator::settled_from [concat [lrepeat 10 0] [lrepeat 40 1]]] \
+         [modulator::settled_from [concat [lrepeat 3 1] 0 [lrepeat 40 1]]]
+} -result {10 4}
+
+test settled-2 {a condition that holds for fewer than 32 cycles at the end never settled} -body {
+    list [modulator::settled_from [concat [lrepeat 20 0] [lrepeat 31 1]]] \
+         [modulator::settled_from [concat [lrepeat 20 0] [lrepeat 32 1]]] \
+         [modulator::settled_from [concat [lrepeat 40 1] 0]]
+} -result {-1 20 -1}
+
+test means-1 {cycle means of a step and a ramp} -body {
+    set times {0 1 2 3 4}
+    list [modulator::cycle_means $times {0 0 1 1 1} {0 1 2 4}] \
+         [modulator::cycle_means $times {0 1 2 3 4} {0 2 4}]
+} -result {{0.0 0.5 1.0} {1.0 3.0}}
+
+test means-2 {a cycle past the record is an error} -body {
+    modulator::cycle_means {0 1 2} {0 0 0} {0 1 3}
+} -returnCodes error -match glob -result {cycle 1 to 3 lies outside the record}
+
+# a node at 0.1 that moves by the given amount before the given cycle, sampled at 4 points a cycle
+proc bias_node {cycles settle offset} {
+    set times {}
+    set values {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        foreach fraction {0.0 0.25 0.5 0.75} {
+            lappend times [expr {$cycle + $fraction}]
+            lappend values [expr {$cycle < $settle ? 0.1 + $offset : 0.1}]
+        }
     }
-    return [list $times $clock $x1 $x2 $boosted]
+    lappend times $cycles
+    lappend values 0.1
+    set edges {}
+    for {set cycle 0} {$cycle <= $cycles} {incr cycle} {
+        lappend edges $cycle
+    }
+    return [list $times $values $edges]
 }
 
-test startup-1 {start-up ends at the first cycle from which every state is inside} -body {
-    lassign [startup_record 60 12] times clock x1 x2 boosted
-    lassign [modulator::clock_edges $times $clock $vdd] rising falling
-    set ends [modulator::phase1_ends $rising $falling]
-    format %.2f [modulator::startup_time $times $rising $ends $x1 $x2 $boosted $vdd]
-} -result 97.05
+test bias-1 {a bias node off by 2% until cycle 10 settles there, 0.5% off counts as settled} -body {
+    lassign [bias_node 50 10 0.002] times late edges
+    lassign [bias_node 50 10 0.0005] times near edges
+    list [modulator::settled_from [modulator::bias_flags $times $edges [list $late]]] \
+         [modulator::settled_from [modulator::bias_flags $times $edges [list $near]]]
+} -result {10 0}
 
-test startup-2 {the second integrator settling last decides the time} -body {
-    lassign [startup_record 60 12] times clock x1 x2 boosted
-    lassign [modulator::clock_edges $times $clock $vdd] rising falling
-    set ends [modulator::phase1_ends $rising $falling]
-    # swap the roles: x2 now leaves the rail last
-    format %.2f [modulator::startup_time $times $rising $ends $x2 $x1 $boosted $vdd]
-} -result 97.05
+test bias-3 {a node that ripples with the pattern is judged against its band} -body {
+    lassign [bias_node 50 10 0.002] times late edges
+    # a ripple of 3% in alternate cycles from cycle 20 widens the band upwards only
+    set rippled {}
+    foreach t $times value $late {
+        lappend rippled [expr {$t >= 20 && int($t) % 2 ? $value + 0.003 : $value}]
+    }
+    list [modulator::settled_from [modulator::bias_flags $times $edges [list $rippled]]] \
+         [modulator::settled_from [modulator::bias_flags $times $edges [list $late]]]
+} -result {0 10}
 
-test startup-3 {a record that never settles gives -1} -body {
-    lassign [startup_record 60 200] times clock x1 x2 boosted
-    lassign [modulator::clock_edges $times $clock $vdd] rising falling
-    set ends [modulator::phase1_ends $rising $falling]
-    modulator::startup_time $times $rising $ends $x1 $x2 $boosted $vdd
+test bias-2 {the later of two bias nodes decides, in both orders} -body {
+    lassign [bias_node 50 10 0.002] times early edges
+    lassign [bias_node 50 15 -0.002] times late edges
+    list [modulator::settled_from [modulator::bias_flags $times $edges [list $early $late]]] \
+         [modulator::settled_from [modulator::bias_flags $times $edges [list $late $early]]]
+} -result {15 15}
+
+test line-1 {a line within 3% passes, 4% low does not, unselected cycles pass} -body {
+    set levels [concat {0.96 0.98 0.5} [lrepeat 40 1.0]]
+    list [modulator::line_flags $levels [lrepeat 43 1]] \
+         [modulator::line_flags $levels [concat 1 1 0 [lrepeat 40 1]]]
+} -result [list [concat 0 1 0 [lrepeat 40 1]] [concat 0 1 1 [lrepeat 40 1]]]
+
+test line-2 {a line never selected in the last 32 cycles is an error} -body {
+    modulator::line_flags [lrepeat 40 1.0] [concat [lrepeat 8 1] [lrepeat 32 0]]
+} -returnCodes error -result {a boosted line is never selected in the last 32 cycles}
+
+test line-3 {the final level is read from the selected cycles only} -body {
+    set levels [concat [lrepeat 10 1.0] [lrepeat 15 1.0 0.2]]
+    set selected [concat [lrepeat 10 1] [lrepeat 15 1 0]]
+    modulator::settled_from [modulator::line_flags $levels $selected]
+} -result 0
+
+test envelope-1 {levels outside the last 64 cycles' range widened by 5% of VDD fail} -body {
+    set levels [concat {0.05 0.30 0.10 0.30} [lrepeat 128 0.25 0.30]]
+    modulator::envelope_flags $levels 0.5
+} -result [concat 0 0 [lrepeat 128 1]]
+
+test count-4 {the corrected count of 32 cycles from each cycle against the final density} -body {
+    set bits [concat {1 1 1 1} [lrepeat 40 1 0]]
+    set x1 [lrepeat [expr {[llength $bits] + 1}] 0.25]
+    # two counts over in the windows from cycles 0 and 1, one from cycle 2
+    lrange [modulator::count_flags $bits $x1 0.5 0.5] 0 6
+} -result {0 0 1 1 1 1 1}
+
+test count-5 {the x1 change over the window corrects the count, with its sign} -body {
+    set bits [lrepeat 40 1 0]
+    set x1 [lrepeat 81 0.25]
+    # two extra ones in the window from cycle 0, which a fall of x1 by 0.25 V (two counts) undoes
+    lset bits 1 1
+    lset bits 3 1
+    lset x1 32 0.0
+    set undone [lindex [modulator::count_flags $bits $x1 0.5 0.5] 0]
+    lset x1 32 0.5
+    set doubled [lindex [modulator::count_flags $bits $x1 0.5 0.5] 0]
+    list $undone $doubled
+} -result {1 0}
+
+# an early phase high from 2 to 5 in each cycle of 8, and a comparator clock high for 0.8 from the given time
+proc margin_record {cycles fire {skip -1}} {
+    set times {}
+    set early {}
+    set comparator {}
+    set rising {}
+    for {set cycle 0} {$cycle <= $cycles} {incr cycle} {
+        lappend rising [expr {1.0 + 8.0 * $cycle}]
+    }
+    for {set step 0} {$step <= 80 * $cycles} {incr step} {
+        set t [expr {1.0 + 0.1 * $step}]
+        set cycle [expr {min(int(($t - 1.0) / 8.0), $cycles - 1)}]
+        set local [expr {$t - 1.0 - 8.0 * $cycle}]
+        set fire_at [expr {[llength $fire] > 1 ? [lindex $fire $cycle] : $fire}]
+        lappend times $t
+        lappend early [expr {$local > 2.0 && $local < 5.0 ? 0.5 : 0.0}]
+        lappend comparator [expr {$cycle != $skip && $local > $fire_at - 0.05 && $local < $fire_at + 0.8 ? 0.5 : 0.0}]
+    }
+    return [list $times $early $comparator $rising]
+}
+
+test margin-1 {comparator 1.5 after the plates open, and 0.5 before them, with the sign} -body {
+    lassign [margin_record 4 6.5] times early comparator rising
+    set after [modulator::decision_margin $times $early $comparator $rising 0.5 0 4]
+    lassign [margin_record 4 4.5] times early comparator rising
+    set before [modulator::decision_margin $times $early $comparator $rising 0.5 0 4]
+    list [format %.2f $after] [format %.2f $before]
+} -result {1.50 -0.50}
+
+test margin-2 {the least margin over the cycles, wherever it lies} -body {
+    lassign [margin_record 4 {6.5 5.5 6.5 6.5}] times early comparator rising
+    set second [modulator::decision_margin $times $early $comparator $rising 0.5 0 4]
+    lassign [margin_record 4 {6.5 6.5 6.5 5.5}] times early comparator rising
+    set last [modulator::decision_margin $times $early $comparator $rising 0.5 0 4]
+    list [format %.2f $second] [format %.2f $last]
+} -result {0.50 0.50}
+
+test margin-3 {a cycle where the comparator never fires is an error} -body {
+    lassign [margin_record 4 6.5 2] times early comparator rising
+    modulator::decision_margin $times $early $comparator $rising 0.5 0 4
+} -returnCodes error -result {cycle 2 has no early-phase fall or no comparator clock rise}
+
+test highest-1 {the highest of two lines, in both orders} -body {
+    list [modulator::highest {{0.5 1.6 1.0} {1.2 1.4}}] [modulator::highest {{1.2 1.4} {0.5 1.6 1.0}}]
+} -result {1.6 1.6}
+
+test highest-2 {an empty line is an error} -body {
+    modulator::highest {{1.0} {}}
+} -returnCodes error -result {an empty signal has no highest value}
+
+test startup-1 {start-up is the latest condition's settled cycle, in both orders} -body {
+    set early [concat [lrepeat 5 0] [lrepeat 45 1]]
+    set late [concat [lrepeat 12 0] [lrepeat 38 1]]
+    set rising {}
+    for {set cycle 0} {$cycle <= 50} {incr cycle} {
+        lappend rising [expr {10.0 + 8.0 * $cycle}]
+    }
+    list [modulator::startup_time $rising [list $early $late]] [modulator::startup_time $rising [list $late $early]]
+} -result {106.0 106.0}
+
+test startup-2 {a condition that never settles gives -1} -body {
+    set never [concat [lrepeat 40 1] 0 [lrepeat 9 1]]
+    modulator::startup_time [lrepeat 51 0.0] [list [lrepeat 50 1] $never]
 } -result -1
 
 test instants-1 {settled instants lie three quarters into each phase} -body {
