@@ -75,6 +75,22 @@ proc stability::margin {frequencies magnitudes phases} {
     error "the loop gain stays above 1 up to [lindex $frequencies end] Hz"
 }
 
+# Gain in dB at the lowest frequency of an OTA's response. The response is taken as
+# out over (non-inverting minus inverting input), so it must start near 0 degrees. One
+# near 180 degrees means the inputs or the probe are swapped, and that fails.
+proc stability::dc_gain {data name} {
+    lassign [stability::response $data $name] magnitudes phases
+    set phase [lindex $phases 0]
+    if {abs($phase) > 45.0} {
+        error "the $name response starts at [format %.0f $phase] degrees, not near 0, so its sign is wrong"
+    }
+    set magnitude [lindex $magnitudes 0]
+    if {$magnitude <= 0.0} {
+        error "the $name response is zero at the lowest frequency"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
 proc stability::figures {data} {
     variable loops
     variable amplifiers
@@ -95,7 +111,8 @@ proc stability::worst {loops first second} {
 }
 
 proc stability::main {folder} {
-    set loops [stability::figures [waveform::read [file join $folder stability.txt]]]
+    set data [waveform::read [file join $folder stability.txt]]
+    set loops [stability::figures $data]
 
     waveform::figure pm_integrator1_deg [stability::worst $loops first1 first2]
     waveform::figure pm_integrator2_deg [stability::worst $loops second1 second2]
@@ -108,6 +125,7 @@ proc stability::main {folder} {
     foreach name {ota1 ota2} {
         waveform::figure gbw_${name}_khz [expr {[dict get $loops $name crossing_hz] / 1e3}]
         waveform::figure gain_${name}_db [dict get $loops $name gain_db]
+        waveform::figure dc_gain_${name}_db [stability::dc_gain $data $name]
     }
     waveform::figure run_time_s [modulator::run_time [file join $folder rusage.txt]]
 }

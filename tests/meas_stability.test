@@ -145,6 +145,38 @@ test figures-1 {crossover in kHz, peak gain in dB and run time} -body {
         [format %.1f [dict get $figures gain_ota1_db]] [dict get $figures run_time_s]
 } -result {1 49.5 2.5}
 
+test dc-gain-1 {the low-frequency gain of each OTA in dB, at 150 and 300} -body {
+    set folder [makeDirectory dc_gain]
+    record $folder [dict replace [typical] ota1 {150 1e3 4e5}]
+    set figures [figures_in $folder]
+    list [format %.2f [dict get $figures dc_gain_ota1_db]] [format %.2f [dict get $figures dc_gain_ota2_db]]
+} -result {43.52 49.54}
+
+test dc-gain-2 {an OTA response of the wrong sign fails with no figure} -body {
+    set folder [makeDirectory dc_gain_sign]
+    record $folder [dict replace [typical] ota1 {-300 1e3 4e5}]
+    list [catch {exec tclsh $script $folder} message] [regexp {dc_gain_\w+ =} $message] \
+        [regexp {sign is wrong} $message]
+} -result {1 0 1}
+
+test dc-gain-3 {a record without the ota1 columns fails} -body {
+    set folder [makeDirectory dc_gain_missing]
+    record $folder [typical]
+    set path [file join $folder stability.txt]
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set kept {}
+    foreach line $lines {
+        lappend kept [lreplace $line 13 14]
+    }
+    set handle [open $path w]
+    puts $handle [join $kept "\n"]
+    close $handle
+    list [catch {exec tclsh $script $folder} message] [regexp {gain_\w+ =} $message] \
+        [regexp {re_ota1} $message]
+} -result {1 0 1}
+
 test fail-1 {a loop whose gain never reaches 1 fails with no figure} -body {
     set folder [makeDirectory no_crossing]
     record $folder [dict replace [typical] second1 {0.5 1e3 2e6}]

@@ -4,32 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {Body-driven two-stage OTA: tail-less NMOS pair in deep n-well, enhanced body-driven PMOS mirror, Miller body-driven inverter} -1000 -640 0 0 0.3 0.3 {}
-T {The error amplifier holds x at ref, the trip point of a replica of the second stage, which is where first sits when out is near mid-rail. So the mirror drains match.} -1000 -600 0 0 0.3 0.3 {}
-T {Cm ties y to x above about 100 kHz, so the inverting path sees a plain body-driven mirror near the loop crossover.} -1000 -560 0 0 0.3 0.3 {}
-T {Replica} -960 -480 0 0 0.4 0.4 {}
-T {Error amplifier} -740 -480 0 0 0.4 0.4 {}
+T {Body-driven two-stage OTA: tail-less NMOS pair in deep n-well, enhanced body-driven PMOS mirror, Miller body-driven inverter} -1240 -640 0 0 0.3 0.3 {}
+T {The error amplifier holds x at a mix of ref (one unit), the trip point of a replica of the second stage, and first (three units), so the mirror drains match. The share on first cancels most of the mirror's output conductance, about 12 dB of DC gain.} -1240 -600 0 0 0.3 0.3 {}
+T {Cm ties y to x above about 100 kHz, so the inverting path sees a plain body-driven mirror near the loop crossover.} -1240 -560 0 0 0.3 0.3 {}
+T {Replica} -1200 -480 0 0 0.4 0.4 {}
+T {Error amplifier} -980 -480 0 0 0.4 0.4 {}
 T {Enhanced mirror and input pair} -340 -480 0 0 0.4 0.4 {}
 T {Second stage} 140 -480 0 0 0.4 0.4 {}
-N -1000 -400 -900 -400 {lab=vdd}
-N -900 -400 -700 -400 {lab=vdd}
+N -1240 -400 -1140 -400 {lab=vdd}
+N -1140 -400 -940 -400 {lab=vdd}
+N -940 -400 -700 -400 {lab=vdd}
 N -700 -400 -500 -400 {lab=vdd}
 N -500 -400 -300 -400 {lab=vdd}
 N -300 -400 -60 -400 {lab=vdd}
 N -60 -400 300 -400 {lab=vdd}
-N -900 -400 -900 -330 {lab=vdd}
+N -1140 -400 -1140 -330 {lab=vdd}
+N -940 -400 -940 -330 {lab=vdd}
 N -700 -400 -700 -330 {lab=vdd}
 N -500 -400 -500 -330 {lab=vdd}
 N -300 -400 -300 -330 {lab=vdd}
 N -60 -400 -60 -330 {lab=vdd}
 N 300 -400 300 -330 {lab=vdd}
-N -1000 240 -900 240 {lab=vss}
-N -900 240 -700 240 {lab=vss}
+N -1240 240 -1140 240 {lab=vss}
+N -1140 240 -700 240 {lab=vss}
 N -700 240 -500 240 {lab=vss}
 N -500 240 -300 240 {lab=vss}
 N -300 240 -60 240 {lab=vss}
 N -60 240 300 240 {lab=vss}
-N -900 130 -900 240 {lab=vss}
+N -1140 130 -1140 240 {lab=vss}
 N -700 130 -700 240 {lab=vss}
 N -500 130 -500 240 {lab=vss}
 N -300 130 -300 240 {lab=vss}
@@ -37,14 +39,17 @@ N -60 130 -60 240 {lab=vss}
 N 300 130 300 240 {lab=vss}
 N -700 100 -700 130 {lab=vss}
 N -500 100 -500 130 {lab=vss}
-N -900 -270 -900 0 {lab=ref}
-N -900 0 -900 70 {lab=ref}
-N -900 0 -800 0 {lab=ref}
-N -900 -300 -800 -300 {lab=ref}
-N -800 -300 -700 -300 {lab=ref}
-N -800 -300 -800 0 {lab=ref}
-N -800 0 -800 100 {lab=ref}
-N -900 100 -800 100 {lab=ref}
+N -1140 -270 -1140 0 {lab=ref}
+N -1140 0 -1140 70 {lab=ref}
+N -1140 0 -1040 0 {lab=ref}
+N -1140 -300 -1040 -300 {lab=ref}
+N -1040 -300 -940 -300 {lab=ref}
+N -1040 -300 -1040 0 {lab=ref}
+N -1040 0 -1040 100 {lab=ref}
+N -1140 100 -1040 100 {lab=ref}
+N -940 -270 -940 -200 {lab=y}
+N -940 -200 -700 -200 {lab=y}
+N -700 -300 -760 -300 {lab=first}
 N -700 -270 -700 -200 {lab=y}
 N -700 -200 -700 70 {lab=y}
 N -700 -200 -180 -200 {lab=y}
@@ -85,19 +90,19 @@ N 300 -100 400 -100 {lab=out}
 C {ipin.sym} -120 160 3 0 {name=p1 lab=inp}
 C {ipin.sym} -240 160 3 0 {name=p2 lab=inn}
 C {opin.sym} 400 -100 0 0 {name=p3 lab=out}
-C {ipin.sym} -1000 -160 0 0 {name=p4 lab=vbn}
-C {ipin.sym} -1000 -120 0 0 {name=p5 lab=vbp}
-C {iopin.sym} -1000 -400 0 1 {name=p6 lab=vdd}
-C {iopin.sym} -1000 240 0 1 {name=p7 lab=vss}
+C {ipin.sym} -1240 -160 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -1240 -120 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -1240 -400 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -1240 240 0 1 {name=p7 lab=vss}
 C {lab_pin.sym} -180 -200 0 1 {name=l1 lab=y}
 C {lab_pin.sym} -600 30 0 0 {name=l2 lab=g}
-C {lab_pin.sym} -800 0 0 1 {name=l3 lab=ref}
+C {lab_pin.sym} -1040 0 0 1 {name=l3 lab=ref}
 C {lab_pin.sym} -440 -240 0 0 {name=l4 lab=x}
 C {lab_pin.sym} 140 -100 0 0 {name=l5 lab=first}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -920 -300 0 0 {name=M8
-L=0.5
-W=8.6
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1160 -300 2 1 {name=M8
+L=1
+W=34.8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,12 +113,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -940 -300 0 0 {name=l6 lab=vbp}
-T {one unit of M10} -990 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -920 100 0 0 {name=M7
-L=1
-W=3
-nf=1
+C {lab_pin.sym} -1180 -300 0 0 {name=l6 lab=vbp}
+T {one unit of M10} -1230 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1160 100 2 1 {name=M7
+L=1.5
+W=3.45
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,14 +129,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -940 100 0 0 {name=l7 lab=vbn}
+C {lab_pin.sym} -1180 100 0 0 {name=l7 lab=vbn}
 T {one unit of M9,
-deep n-well} -990 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -680 -300 0 1 {name=MB
+deep n-well} -1230 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -920 -300 0 1 {name=MB_ref
 L=3
 W=3.5
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -141,9 +146,28 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -660 -300 0 1 {name=l8 lab=vbp}
+C {lab_pin.sym} -900 -300 0 1 {name=l8 lab=vbp}
 T {minus side,
-4 units as MA} -690 -375 0 0 0.2 0.2 {}
+one unit of MA on ref} -930 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -680 -300 0 1 {name=MB_first
+L=3
+W=3.5
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -660 -300 0 1 {name=l16 lab=vbp}
+C {lab_pin.sym} -760 -300 0 0 {name=l17 lab=first}
+T {three units of MA on first
+cancel 3/4 of the mirror's
+output conductance} -690 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 100 0 1 {name=M6
 L=2
 W=48
@@ -190,12 +214,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {L=2 keeps the pole at g
-near 1 MHz, L=8 rang
-at 40 kHz} -490 140 0 0 0.2 0.2 {}
+T {L=2 keeps the pole at g near
+1 MHz. Longer M5 and M6 leave
+a slow tail in the integrator step} -490 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -300 0 0 {name=M3
 L=0.5
-W=22
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -208,11 +232,12 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -340 -300 0 0 {name=l10 lab=vbp}
-T {L=0.5: body pole
-near 4 MHz} -290 -375 0 0 0.2 0.2 {}
+T {L=0.5: body pole near 4 MHz.
+W=15 puts y low enough that
+MB keeps headroom at ff_hot} -290 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -300 0 1 {name=M4
 L=0.5
-W=22
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,10 +254,10 @@ T {matches M3} -50 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -140 3 0 {name=Cm W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {350 fF, ties y
 to x at the crossover} -290 -115 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 100 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 100 2 1 {name=M1
 L=4
 W=14
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,12 +269,14 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -340 100 0 0 {name=l12 lab=vbn}
-T {deep n-well, L=4
-for gmb/gds of 33} -440 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 100 0 1 {name=M2
+T {deep n-well, L=4 for gmb/gds of 33.
+nf=2 with vss on the shared
+diffusion: a third of the
+summing node's junction leak} -440 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 100 2 0 {name=M2
 L=4
 W=14
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -262,10 +289,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 100 0 1 {name=l13 lab=vbn}
 T {matches M1} -50 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 0 1 {name=M10
-L=0.5
-W=8.6
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -300 2 0 {name=M10
+L=1
+W=34.8
+nf=2
 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -277,13 +304,14 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 340 -300 0 1 {name=l14 lab=vbp}
-T {9 units, L=0.5 keeps
-the body load on first
-near 90 fF} 320 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 100 0 1 {name=M9
-L=1
-W=3
-nf=1
+T {9 units, L=1 for gain. W sets
+the trip near mid-rail at ff_hot,
+where junctions load first.
+nf=2 with vdd on the shared diffusion} 320 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 100 2 0 {name=M9
+L=1.5
+W=3.45
+nf=2
 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -295,8 +323,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 340 100 0 1 {name=l15 lab=vbn}
-T {9 units, deep n-well,
-L=1 W=3 leaves the least
-offset over corners} 320 150 0 0 0.2 0.2 {}
+T {9 units, deep n-well, L=1.5
+for gain. nf=2 with vss on
+the shared diffusion} 320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -100 1 0 {name=Cc W=10.8 L=10.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {Miller, 240 fF} 190 -70 0 0 0.2 0.2 {}
