@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Body-driven two-stage OTA: tail-less NMOS pair in deep n-well, enhanced body-driven PMOS mirror, Miller body-driven inverter} -1240 -640 0 0 0.3 0.3 {}
-T {The error amplifier holds x at a mix of ref (one unit), the trip point of a replica of the second stage, and first (three units), so the mirror drains match. The share on first cancels most of the mirror's output conductance, about 12 dB of DC gain.} -1240 -600 0 0 0.3 0.3 {}
-T {Cm ties y to x above about 100 kHz, so the inverting path sees a plain body-driven mirror near the loop crossover.} -1240 -560 0 0 0.3 0.3 {}
+T {Body-driven two-stage OTA: tail-less NMOS pair in deep n-well, enhanced body-driven PMOS mirror, Miller body-driven inverter} -1240 -660 0 0 0.3 0.3 {}
+T {The error amplifier holds x at a mix of ref (one unit), the trip point of a replica of the second stage, and first (three units), so the mirror drains match.
+The share on first cancels most of the mirror's output conductance, about 12 dB of DC gain.} -1240 -600 0 0 0.3 0.3 {}
+T {Cm ties y to x above about 100 kHz, so the inverting path sees a plain body-driven mirror near the loop crossover.} -1240 -530 0 0 0.3 0.3 {}
 T {Replica} -1200 -480 0 0 0.4 0.4 {}
 T {Error amplifier} -980 -480 0 0 0.4 0.4 {}
 T {Enhanced mirror and input pair} -340 -480 0 0 0.4 0.4 {}
@@ -272,7 +273,7 @@ C {lab_pin.sym} -340 100 0 0 {name=l12 lab=vbn}
 T {deep n-well, L=4 for gmb/gds of 33.
 nf=2 with vss on the shared
 diffusion: a third of the
-summing node's junction leak} -440 30 0 0 0.2 0.2 {}
+summing node's junction leak} -470 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -40 100 2 0 {name=M2
 L=4
 W=14
