@@ -1,4 +1,4 @@
-* stability: loop gain of each integrator in both phases, and of each OTA's error-amplifier loop
+* stability: loop gain of each integrator and of each OTA's error-amplifier loop, in both phases
 
 * Each loop is a copy of its integrator with the switches held on or off by DC gate
 * levels, the next stage's load, and its own bias block, reference and input sources.
@@ -106,23 +106,26 @@ Iprobe_s1 0 xsecond1.x2_ota DC 0 AC 0
 Vprobe_s2 xsecond2.x2 xsecond2.x2_ota DC 0 AC 1
 Iprobe_s2 0 xsecond2.x2_ota DC 0 AC 0
 
-* Error-amplifier loops in phase 2, by Blackman's formula at x: the loop gain is
-* Z(y held)/Z - 1, where a 1 F capacitor holds y in the second copy. The capacitor
-* leaves the DC operating point alone.
-Xmirror1 vdd first_loop phase=2
-Xmirror1_held vdd first_loop phase=2
-Vshort1 xmirror1.x1 xmirror1.x1_ota 0
-Vshort1_held xmirror1_held.x1 xmirror1_held.x1_ota 0
-Chold1 xmirror1_held.xota.y 0 1
-Iinject1 0 xmirror1.xota.x DC 0 AC 1
-Iinject1_held 0 xmirror1_held.xota.x DC 0 AC 1
-Xmirror2 vdd second_loop phase=2
-Xmirror2_held vdd second_loop phase=2
-Vshort2 xmirror2.x2 xmirror2.x2_ota 0
-Vshort2_held xmirror2_held.x2 xmirror2_held.x2_ota 0
-Chold2 xmirror2_held.xota.y 0 1
-Iinject2 0 xmirror2.xota.x DC 0 AC 1
-Iinject2_held 0 xmirror2_held.xota.x DC 0 AC 1
+* Error-amplifier loops in both phases, each with its integrator loop closed and a
+* Tian probe across the strap from the error amplifier's output ea to y. A source in
+* parallel with the strap acts as one in series, since the strap's current stays
+* inside that pair, and the main path through M4 and Cm is left alone.
+Xmirror_first1 vdd first_loop phase=1
+Xmirror_first2 vdd first_loop phase=2
+Xmirror_second1 vdd second_loop phase=1
+Xmirror_second2 vdd second_loop phase=2
+Vclose_mf1 xmirror_first1.x1 xmirror_first1.x1_ota 0
+Vclose_mf2 xmirror_first2.x1 xmirror_first2.x1_ota 0
+Vclose_ms1 xmirror_second1.x2 xmirror_second1.x2_ota 0
+Vclose_ms2 xmirror_second2.x2 xmirror_second2.x2_ota 0
+Vprobe_mf1 xmirror_first1.xota.y xmirror_first1.xota.ea DC 0 AC 1
+Iprobe_mf1 0 xmirror_first1.xota.ea DC 0 AC 0
+Vprobe_mf2 xmirror_first2.xota.y xmirror_first2.xota.ea DC 0 AC 1
+Iprobe_mf2 0 xmirror_first2.xota.ea DC 0 AC 0
+Vprobe_ms1 xmirror_second1.xota.y xmirror_second1.xota.ea DC 0 AC 1
+Iprobe_ms1 0 xmirror_second1.xota.ea DC 0 AC 0
+Vprobe_ms2 xmirror_second2.xota.y xmirror_second2.xota.ea DC 0 AC 1
+Iprobe_ms2 0 xmirror_second2.xota.ea DC 0 AC 0
 
 .control
 op
@@ -134,8 +137,10 @@ let tv_f1 = -v(xfirst1.x1_ota)/v(xfirst1.x1)
 let tv_f2 = -v(xfirst2.x1_ota)/v(xfirst2.x1)
 let tv_s1 = -v(xsecond1.x2_ota)/v(xsecond1.x2)
 let tv_s2 = -v(xsecond2.x2_ota)/v(xsecond2.x2)
-let t_m1 = v(xmirror1_held.xota.x)/v(xmirror1.xota.x) - 1
-let t_m2 = v(xmirror2_held.xota.x)/v(xmirror2.xota.x) - 1
+let tv_mf1 = -v(xmirror_first1.xota.ea)/v(xmirror_first1.xota.y)
+let tv_mf2 = -v(xmirror_first2.xota.ea)/v(xmirror_first2.xota.y)
+let tv_ms1 = -v(xmirror_second1.xota.ea)/v(xmirror_second1.xota.y)
+let tv_ms2 = -v(xmirror_second2.xota.ea)/v(xmirror_second2.xota.y)
 let a_1 = v(xfirst2.x1_ota)/(v(xfirst2.vcm) - v(xfirst2.sum))
 let a_2 = v(xsecond2.x2_ota)/(v(xsecond2.vcm) - v(xsecond2.sum))
 
@@ -148,6 +153,14 @@ alter @iprobe_f1[acmag] = 1
 alter @iprobe_f2[acmag] = 1
 alter @iprobe_s1[acmag] = 1
 alter @iprobe_s2[acmag] = 1
+alter @vprobe_mf1[acmag] = 0
+alter @vprobe_mf2[acmag] = 0
+alter @vprobe_ms1[acmag] = 0
+alter @vprobe_ms2[acmag] = 0
+alter @iprobe_mf1[acmag] = 1
+alter @iprobe_mf2[acmag] = 1
+alter @iprobe_ms1[acmag] = 1
+alter @iprobe_ms2[acmag] = 1
 ac dec 20 1 100meg
 
 * Middlebrook's combination of the two injections
@@ -159,8 +172,14 @@ let t_f1 = (ac1.tv_f1*ti_f1 - 1)/(ac1.tv_f1 + ti_f1 + 2)
 let t_f2 = (ac1.tv_f2*ti_f2 - 1)/(ac1.tv_f2 + ti_f2 + 2)
 let t_s1 = (ac1.tv_s1*ti_s1 - 1)/(ac1.tv_s1 + ti_s1 + 2)
 let t_s2 = (ac1.tv_s2*ti_s2 - 1)/(ac1.tv_s2 + ti_s2 + 2)
-let t_m1 = ac1.t_m1
-let t_m2 = ac1.t_m2
+let ti_mf1 = (1 + i(vprobe_mf1))/(-i(vprobe_mf1))
+let ti_mf2 = (1 + i(vprobe_mf2))/(-i(vprobe_mf2))
+let ti_ms1 = (1 + i(vprobe_ms1))/(-i(vprobe_ms1))
+let ti_ms2 = (1 + i(vprobe_ms2))/(-i(vprobe_ms2))
+let t_mf1 = (ac1.tv_mf1*ti_mf1 - 1)/(ac1.tv_mf1 + ti_mf1 + 2)
+let t_mf2 = (ac1.tv_mf2*ti_mf2 - 1)/(ac1.tv_mf2 + ti_mf2 + 2)
+let t_ms1 = (ac1.tv_ms1*ti_ms1 - 1)/(ac1.tv_ms1 + ti_ms1 + 2)
+let t_ms2 = (ac1.tv_ms2*ti_ms2 - 1)/(ac1.tv_ms2 + ti_ms2 + 2)
 let a_1 = ac1.a_1
 let a_2 = ac1.a_2
 
@@ -172,10 +191,14 @@ let re_second1 = real(t_s1)
 let im_second1 = imag(t_s1)
 let re_second2 = real(t_s2)
 let im_second2 = imag(t_s2)
-let re_mirror1 = real(t_m1)
-let im_mirror1 = imag(t_m1)
-let re_mirror2 = real(t_m2)
-let im_mirror2 = imag(t_m2)
+let re_mirror_first1 = real(t_mf1)
+let im_mirror_first1 = imag(t_mf1)
+let re_mirror_first2 = real(t_mf2)
+let im_mirror_first2 = imag(t_mf2)
+let re_mirror_second1 = real(t_ms1)
+let im_mirror_second1 = imag(t_ms1)
+let re_mirror_second2 = real(t_ms2)
+let im_mirror_second2 = imag(t_ms2)
 let re_ota1 = real(a_1)
 let im_ota1 = imag(a_1)
 let re_ota2 = real(a_2)
@@ -183,7 +206,8 @@ let im_ota2 = imag(a_2)
 set wr_singlescale
 set wr_vecnames
 wrdata stability.txt re_first1 im_first1 re_first2 im_first2 re_second1 im_second1 re_second2 im_second2
-+ re_mirror1 im_mirror1 re_mirror2 im_mirror2 re_ota1 im_ota1 re_ota2 im_ota2
++ re_mirror_first1 im_mirror_first1 re_mirror_first2 im_mirror_first2
++ re_mirror_second1 im_mirror_second1 re_mirror_second2 im_mirror_second2 re_ota1 im_ota1 re_ota2 im_ota2
 rusage everything > rusage.txt
 .endc
 .end

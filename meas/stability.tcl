@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] modulator.tcl]
 
 namespace eval stability {
     # integrator loops in phases 1 and 2, error-amplifier loops, open-loop OTA gains
-    variable loops {first1 first2 second1 second2 mirror1 mirror2}
+    variable loops {first1 first2 second1 second2 mirror_first1 mirror_first2 mirror_second1 mirror_second2}
     variable amplifiers {ota1 ota2}
 }
 
@@ -116,8 +116,9 @@ proc stability::main {folder} {
 
     waveform::figure pm_integrator1_deg [stability::worst $loops first1 first2]
     waveform::figure pm_integrator2_deg [stability::worst $loops second1 second2]
-    waveform::figure pm_mirror_deg [stability::worst $loops mirror1 mirror2]
-    foreach name {first1 first2 second1 second2 mirror1 mirror2} {
+    waveform::figure pm_mirror_deg [expr {min([stability::worst $loops mirror_first1 mirror_first2],
+        [stability::worst $loops mirror_second1 mirror_second2])}]
+    foreach name $stability::loops {
         waveform::figure pm_${name}_deg [dict get $loops $name margin_deg]
         waveform::figure ugf_${name}_khz [expr {[dict get $loops $name crossing_hz] / 1e3}]
         waveform::figure loop_gain_${name}_db [dict get $loops $name gain_db]

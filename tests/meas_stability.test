@@ -38,7 +38,7 @@ proc two_pole_margin {gain f1 f2} {
 # list of explicit {re im} pairs.
 proc record {folder responses} {
     file mkdir $folder
-    set names {first1 first2 second1 second2 mirror1 mirror2 ota1 ota2}
+    set names {first1 first2 second1 second2 mirror_first1 mirror_first2 mirror_second1 mirror_second2 ota1 ota2}
     set handle [open [file join $folder stability.txt] w]
     set header frequency
     foreach name $names {
@@ -69,7 +69,8 @@ set narrow {1000 1e3 2e5}
 proc typical {} {
     global wide middle
     return [dict create first1 $wide first2 $wide second1 $wide second2 $wide \
-        mirror1 $wide mirror2 $wide ota1 $middle ota2 $middle]
+        mirror_first1 $wide mirror_first2 $wide mirror_second1 $wide mirror_second2 $wide \
+        ota1 $middle ota2 $middle]
 }
 
 proc figures_in {folder} {
@@ -104,10 +105,10 @@ test margin-1 {a two-pole loop's crossover and margin match the exact ones} -bod
 
 test margin-2 {the third figure of a narrow loop is its small margin, not 180 minus it} -body {
     set folder [makeDirectory margin_two]
-    record $folder [dict replace [typical] mirror2 $narrow]
+    record $folder [dict replace [typical] mirror_second2 $narrow]
     set figures [figures_in $folder]
     lassign [two_pole_margin {*}$narrow] crossing exact
-    list [expr {abs([dict get $figures pm_mirror2_deg] - $exact) < 0.3}] \
+    list [expr {abs([dict get $figures pm_mirror_second2_deg] - $exact) < 0.3}] \
         [expr {abs([dict get $figures pm_mirror_deg] - $exact) < 0.3}] [format %.0f $exact]
 } -result {1 1 25}
 
@@ -128,9 +129,9 @@ test worst-1 {the worse phase is taken whichever phase holds it} -body {
 
 test worst-2 {the worse mirror loop is taken in both orders} -body {
     set first [makeDirectory mirror_first]
-    record $first [dict replace [typical] mirror1 $narrow]
+    record $first [dict replace [typical] mirror_first1 $narrow]
     set second [makeDirectory mirror_second]
-    record $second [dict replace [typical] mirror2 $narrow]
+    record $second [dict replace [typical] mirror_second1 $narrow]
     lassign [two_pole_margin {*}$narrow] crossing exact
     list [expr {abs([dict get [figures_in $first] pm_mirror_deg] - $exact) < 0.3}] \
         [expr {abs([dict get [figures_in $second] pm_mirror_deg] - $exact) < 0.3}]
@@ -168,7 +169,7 @@ test dc-gain-3 {a record without the ota1 columns fails} -body {
     close $handle
     set kept {}
     foreach line $lines {
-        lappend kept [lreplace $line 13 14]
+        lappend kept [lreplace $line 17 18]
     }
     set handle [open $path w]
     puts $handle [join $kept "\n"]
@@ -186,7 +187,7 @@ test fail-1 {a loop whose gain never reaches 1 fails with no figure} -body {
 
 test fail-2 {a loop still above 1 at the top of the sweep fails} -body {
     set folder [makeDirectory no_fall]
-    record $folder [dict replace [typical] mirror1 {1e9 1e3 1e9}]
+    record $folder [dict replace [typical] mirror_first2 {1e9 1e3 1e9}]
     list [catch {exec tclsh $script $folder} message] [regexp {pm_\w+ =} $message]
 } -result {1 0}
 

@@ -48,12 +48,13 @@ N -1040 -300 -940 -300 {lab=ref}
 N -1040 -300 -1040 0 {lab=ref}
 N -1040 0 -1040 100 {lab=ref}
 N -1140 100 -1040 100 {lab=ref}
-N -940 -270 -940 -200 {lab=y}
-N -940 -200 -700 -200 {lab=y}
+N -940 -270 -940 -200 {lab=ea}
+N -940 -200 -700 -200 {lab=ea}
 N -700 -300 -760 -300 {lab=first}
-N -700 -270 -700 -200 {lab=y}
-N -700 -200 -700 70 {lab=y}
-N -700 -200 -180 -200 {lab=y}
+N -700 -270 -700 -200 {lab=ea}
+N -700 -200 -700 70 {lab=ea}
+N -700 -200 -660 -200 {lab=ea}
+N -600 -200 -180 -200 {lab=y}
 N -300 -300 -180 -300 {lab=y}
 N -180 -300 -60 -300 {lab=y}
 N -180 -300 -180 -200 {lab=y}
@@ -96,6 +97,15 @@ C {ipin.sym} -1240 -120 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -1240 -400 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -1240 240 0 1 {name=p7 lab=vss}
 C {lab_pin.sym} -180 -200 0 1 {name=l1 lab=y}
+C {lab_pin.sym} -660 -200 0 0 {name=l18 lab=ea}
+C {sky130_fd_pr/res_generic_m1.sym} -630 -200 1 0 {name=Rstrap
+W=1
+L=1
+model=res_generic_m1
+mult=1}
+T {metal strap, about 0.1 Ohm. It keeps the
+error amplifier's output ea and y as two nets,
+so the stability bench can break that loop there} -690 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} -600 30 0 0 {name=l2 lab=g}
 C {lab_pin.sym} -1040 0 0 1 {name=l3 lab=ref}
 C {lab_pin.sym} -440 -240 0 0 {name=l4 lab=x}
