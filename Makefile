@@ -18,6 +18,10 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	xschem -q -x -r -n -s --rcfile xschemrc --netlist_path build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist from $<"; exit 1; }
 
+# clockgen's netlist carries the cells it instances
+CLOCKGEN_CELLS := tripler starved nand4 nand2 nor2 inverter
+build/netlist/clockgen.spice: $(foreach cell,$(CLOCKGEN_CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+
 # the test-mode controller for ngspice's d_cosim, with the Icarus that matches ngspice's libvvp
 build/rtl/testctl.vvp: rtl/testctl.sv
 	@mkdir -p build/rtl
