@@ -193,10 +193,15 @@ proc modulator::line_flags {levels selected} {
     return $flags
 }
 
-# per cycle: both settled levels of a state inside the range of its last 64 cycles,
-# widened by 5% of VDD on each side
+# per cycle: both settled levels of a state inside the range of its last 128 cycles,
+# widened by 5% of VDD on each side. The states' pattern at a dc input repeats over
+# more than 64 cycles: at +0.5 FS at tt x1 reached 0.147 V in cycle 160 of a settled
+# record whose last 64 cycles stayed above 0.172 V.
 proc modulator::envelope_flags {levels vdd} {
-    set tail [lsort -real [lrange $levels end-127 end]]
+    if {[llength $levels] < 256} {
+        error "the record has [expr {[llength $levels] / 2}] cycles of state levels, fewer than the 128 of the steady envelope"
+    }
+    set tail [lsort -real [lrange $levels end-255 end]]
     set low [expr {[lindex $tail 0] - 0.05 * $vdd}]
     set high [expr {[lindex $tail end] + 0.05 * $vdd}]
     set flags {}

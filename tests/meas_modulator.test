@@ -155,10 +155,22 @@ test line-3 {the final level is read from the selected cycles only} -body {
     modulator::settled_from [modulator::line_flags $levels $selected]
 } -result 0
 
-test envelope-1 {levels outside the last 64 cycles' range widened by 5% of VDD fail} -body {
+test envelope-1 {levels outside the last 128 cycles' range widened by 5% of VDD fail} -body {
     set levels [concat {0.05 0.30 0.10 0.30} [lrepeat 128 0.25 0.30]]
     modulator::envelope_flags $levels 0.5
 } -result [concat 0 0 [lrepeat 128 1]]
+
+test envelope-2 {a low level 100 cycles from the end sets the range, one just below it fails} -body {
+    set levels [lrepeat 140 0.25 0.30]
+    lset levels 80 0.15
+    lset levels 10 0.124
+    lset levels 12 0.126
+    lrange [modulator::envelope_flags $levels 0.5] 4 7
+} -result {1 0 1 1}
+
+test envelope-3 {a record shorter than the steady envelope fails} -body {
+    modulator::envelope_flags [lrepeat 127 0.25 0.30] 0.5
+} -returnCodes error -result {the record has 127 cycles of state levels, fewer than the 128 of the steady envelope}
 
 test count-4 {the corrected count of 32 cycles from each cycle against the final density} -body {
     set bits [concat {1 1 1 1} [lrepeat 40 1 0]]
