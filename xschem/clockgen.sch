@@ -14,7 +14,10 @@ T {Phase 2} -160 140 0 0 0.3 0.3 {}
 T {Selects} -520 760 0 0 0.3 0.3 {}
 T {Comparator clock} 800 -140 0 0 0.3 0.3 {}
 T {The comparator evaluates only between the early and late ends of phase 1.
-Left in evaluation through phase 2, its latch lost its state once the adder's plates opened.} 800 60 0 0 0.2 0.2 {}
+Left in evaluation through phase 2, its latch lost its state once the adder's plates opened.
+It starts from the boosted early line itself, so the plates are open before its kickback
+(from the unboosted p1e it fired 4 ns to 10 ns before p1e_bst fell). The NAND of p1 and p1e_b
+keeps it off while p1e_bst is still rising at the start of phase 1.} 800 90 0 0 0.2 0.2 {}
 T {Boosters} 1120 -600 0 0 0.3 0.3 {}
 N -520 0 -380 0 {lab=clk}
 N -300 0 -240 0 {lab=clk_b}
@@ -41,16 +44,12 @@ N 480 -160 480 -260 {lab=p1_late}
 N 480 -260 500 -260 {lab=p1_late}
 N 620 -280 660 -280 {lab=p1_b}
 N 660 -280 700 -280 {lab=p1_b}
-N 660 -280 660 -40 {lab=p1_b}
-N 660 -40 840 -40 {lab=p1_b}
 N 780 -280 820 -280 {lab=p1}
 N 820 -280 820 -150 {lab=p1}
 N 820 -150 1400 -150 {lab=p1}
 N 340 80 300 80 {lab=p1e_bst_gate}
 N 460 60 520 60 {lab=p1_guard}
 N 600 60 640 60 {lab=p1_clear}
-N 840 -80 800 -80 {lab=p1e}
-N 960 -60 1400 -60 {lab=cmp_clk}
 N -60 255 -120 255 {lab=p1_bst_gate}
 N -60 285 -120 285 {lab=p1_clear}
 N -60 315 -120 315 {lab=p1e_bst_gate}
@@ -144,7 +143,6 @@ C {lab_wire.sym} 620 -280 0 0 {name=l8 lab=p1_b}
 C {lab_pin.sym} 300 80 0 0 {name=l9 lab=p1e_bst_gate}
 C {lab_wire.sym} 470 60 0 0 {name=l10 lab=p1_guard}
 C {lab_pin.sym} 640 60 0 1 {name=l11 lab=p1_clear}
-C {lab_pin.sym} 800 -80 0 0 {name=l12 lab=p1e}
 C {lab_pin.sym} -120 255 0 0 {name=l13 lab=p1_bst_gate}
 C {lab_pin.sym} -120 285 0 0 {name=l14 lab=p1_clear}
 C {lab_pin.sym} -120 315 0 0 {name=l15 lab=p1e_bst_gate}
@@ -265,9 +263,6 @@ C {lab_pin.sym} 700 1250 0 0 {name=l99 lab=vss}
 C {nand2.sym} 700 1380 0 0 {name=xdlo_b}
 C {lab_pin.sym} 700 1330 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 700 1430 0 0 {name=l101 lab=vss}
-C {nor2.sym} 900 -60 0 0 {name=xcmp_clk wn=1 wp=4}
-C {lab_pin.sym} 900 -110 0 0 {name=l102 lab=vdd}
-C {lab_pin.sym} 900 -10 0 0 {name=l103 lab=vss}
 C {tripler.sym} 1200 -440 0 0 {name=xp1e_bst cap=14}
 C {lab_pin.sym} 1200 -500 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 1200 -380 0 0 {name=l105 lab=vss}
@@ -294,3 +289,20 @@ C {lab_pin.sym} 1200 1320 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1200 1440 0 0 {name=l119 lab=vss}
 T {Each tripler's two capacitors are cap x cap um,
 about ten times the load of its line.} 1120 -560 0 0 0.2 0.2 {}
+N 1040 -80 1000 -80 {lab=p1e_bst}
+N 960 0 1000 0 {lab=cmp_en_b}
+N 1000 0 1000 -40 {lab=cmp_en_b}
+N 1000 -40 1040 -40 {lab=cmp_en_b}
+N 1160 -60 1400 -60 {lab=cmp_clk}
+N 820 -150 820 -20 {lab=p1}
+N 820 -20 840 -20 {lab=p1}
+N 800 20 840 20 {lab=p1e_b}
+C {lab_pin.sym} 1000 -80 0 0 {name=l12 lab=p1e_bst}
+C {lab_pin.sym} 800 20 0 0 {name=l104 lab=p1e_b}
+C {nand2.sym} 900 0 0 0 {name=xcmp_en}
+C {lab_pin.sym} 900 -50 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 900 50 0 0 {name=l106 lab=vss}
+C {nor2.sym} 1100 -60 0 0 {name=xcmp_clk wn=1 wp=4}
+C {lab_pin.sym} 1100 -110 0 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 1100 -10 0 0 {name=l103 lab=vss}
+C {lab_wire.sym} 1000 -20 0 0 {name=l107 lab=cmp_en_b}
