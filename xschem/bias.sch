@@ -212,3 +212,11 @@ about a quarter of Msink at rest} 860 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -50 0 0 {name=Cvcm W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {3.2 pF, so a full kick from Cs1, Cs2
 and the trim array is near 100 mV} 1140 10 0 0 0.2 0.2 {}
+N -120 -90 -120 -30 {lab=vbn}
+N -120 30 -120 100 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 0 0 0 {name=Cbn W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1 pF: holds vbn through
+the gate kicks of every copy} -110 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -230 0 0 {name=Cbp W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1 pF to vdd: holds vbp
+through the gate kicks} 330 -300 0 0 0.2 0.2 {}
