@@ -79,10 +79,11 @@ proc modulator::density_offset_pct {ones count input vdd} {
 }
 
 # Start-up ends at the first rising edge from which every one of these holds to the end
-# of the record: the bias nodes' cycle means within 1% of their final band, each
-# boosted line's phase-end level within 3% of its final level, both integrators' settled
-# levels inside their steady envelope, and the boundary-corrected count of every 32
-# cycles from there within one of the final density. A condition must hold over the
+# of the record: the bias nodes' cycle means within 1% of their band over the counted
+# cycles, each boosted line's phase-end level within 3% of its final level, both
+# integrators' settled levels inside their range over the counted cycles widened by 5%
+# of VDD, and the boundary-corrected count of every 32 cycles from there within one of
+# the final density. A condition must hold over the
 # last 32 cycles at least, or the record never settled and -1 is returned.
 # first index from which every entry of a 0/1 list is 1, or -1
 proc modulator::settled_from {flags} {
@@ -142,15 +143,21 @@ proc modulator::cycle_means {times values edges} {
     return $means
 }
 
-# per cycle: every bias node's cycle mean inside the band of its last cycles' means,
-# widened by 1% of their median; the band, not one final value, because vcm carries a
-# ripple that follows the bit pattern
+# per cycle: every bias node's cycle mean inside the band of its means over the counted
+# cycles (from cycle settling_cycles to the end), widened by 1% of their median. The
+# band, not one final value, because vcm, vbp and each OTA's y move with the bit
+# pattern: at ss_cold, +0.5 FS, y2's cycle mean reached 0.1626 V in cycle 247 against
+# 0.1539 V to 0.1607 V over the last 32 cycles.
 proc modulator::bias_flags {times rising nodes} {
+    variable settling_cycles
     variable settled_cycles
+    if {[llength $rising] - 1 < $settling_cycles + $settled_cycles} {
+        error "the record has [expr {[llength $rising] - 1}] cycles, fewer than [expr {$settling_cycles + $settled_cycles}] for the bias band"
+    }
     set node_flags {}
     foreach values $nodes {
         set means [modulator::cycle_means $times $values $rising]
-        set tail [lrange $means end-[expr {$settled_cycles - 1}] end]
+        set tail [lrange $means $settling_cycles end]
         set margin [expr {0.01 * abs([modulator::median $tail])}]
         set low [expr {[tcl::mathfunc::min {*}$tail] - $margin}]
         set high [expr {[tcl::mathfunc::max {*}$tail] + $margin}]
@@ -193,15 +200,19 @@ proc modulator::line_flags {levels selected} {
     return $flags
 }
 
-# per cycle: both settled levels of a state inside the range of its last 128 cycles,
-# widened by 5% of VDD on each side. The states' pattern at a dc input repeats over
-# more than 64 cycles: at +0.5 FS at tt x1 reached 0.147 V in cycle 160 of a settled
-# record whose last 64 cycles stayed above 0.172 V.
+# per cycle: both settled levels of a state inside the range of its levels over the
+# counted cycles (from cycle settling_cycles to the end), widened by 5% of VDD on each
+# side. The states' pattern at a dc input changes over more than 128 cycles: at +0.5 FS
+# at ff_hot x1 fell to 0.140 V in cycle 55 and 0.155 V in cycle 108 of a settled record
+# whose last 128 cycles stayed above 0.176 V.
 proc modulator::envelope_flags {levels vdd} {
-    if {[llength $levels] < 256} {
-        error "the record has [expr {[llength $levels] / 2}] cycles of state levels, fewer than the 128 of the steady envelope"
+    variable settling_cycles
+    variable settled_cycles
+    set cycles [expr {[llength $levels] / 2}]
+    if {$cycles < $settling_cycles + $settled_cycles} {
+        error "the record has $cycles cycles of state levels, fewer than [expr {$settling_cycles + $settled_cycles}] for the steady envelope"
     }
-    set tail [lsort -real [lrange $levels end-255 end]]
+    set tail [lsort -real [lrange $levels [expr {2 * $settling_cycles}] end]]
     set low [expr {[lindex $tail 0] - 0.05 * $vdd}]
     set high [expr {[lindex $tail end] + 0.05 * $vdd}]
     set flags {}

@@ -115,14 +115,14 @@ proc bias_node {cycles settle offset} {
 }
 
 test bias-1 {a bias node off by 2% until cycle 10 settles there, 0.5% off counts as settled} -body {
-    lassign [bias_node 50 10 0.002] times late edges
-    lassign [bias_node 50 10 0.0005] times near edges
+    lassign [bias_node 80 10 0.002] times late edges
+    lassign [bias_node 80 10 0.0005] times near edges
     list [modulator::settled_from [modulator::bias_flags $times $edges [list $late]]] \
          [modulator::settled_from [modulator::bias_flags $times $edges [list $near]]]
 } -result {10 0}
 
 test bias-3 {a node that ripples with the pattern is judged against its band} -body {
-    lassign [bias_node 50 10 0.002] times late edges
+    lassign [bias_node 80 10 0.002] times late edges
     # a ripple of 3% in alternate cycles from cycle 20 widens the band upwards only
     set rippled {}
     foreach t $times value $late {
@@ -132,9 +132,26 @@ test bias-3 {a node that ripples with the pattern is judged against its band} -b
          [modulator::settled_from [modulator::bias_flags $times $edges [list $late]]]
 } -result {0 10}
 
+test bias-4 {a move early in the counted cycles widens the band, one before them does not} -body {
+    lassign [bias_node 80 10 0.002] times late edges
+    set early_move {}
+    set counted_move {}
+    foreach t $times value $late {
+        lappend early_move [expr {$t >= 31 && $t < 32 ? 0.103 : $value}]
+        lappend counted_move [expr {$t >= 33 && $t < 34 ? 0.103 : $value}]
+    }
+    list [modulator::settled_from [modulator::bias_flags $times $edges [list $early_move]]] \
+         [modulator::settled_from [modulator::bias_flags $times $edges [list $counted_move]]]
+} -result {32 0}
+
+test bias-5 {a record too short for the bias band fails} -body {
+    lassign [bias_node 63 10 0.002] times late edges
+    modulator::bias_flags $times $edges [list $late]
+} -returnCodes error -result {the record has 63 cycles, fewer than 64 for the bias band}
+
 test bias-2 {the later of two bias nodes decides, in both orders} -body {
-    lassign [bias_node 50 10 0.002] times early edges
-    lassign [bias_node 50 15 -0.002] times late edges
+    lassign [bias_node 80 10 0.002] times early edges
+    lassign [bias_node 80 15 -0.002] times late edges
     list [modulator::settled_from [modulator::bias_flags $times $edges [list $early $late]]] \
          [modulator::settled_from [modulator::bias_flags $times $edges [list $late $early]]]
 } -result {15 15}
@@ -155,12 +172,12 @@ test line-3 {the final level is read from the selected cycles only} -body {
     modulator::settled_from [modulator::line_flags $levels $selected]
 } -result 0
 
-test envelope-1 {levels outside the last 128 cycles' range widened by 5% of VDD fail} -body {
+test envelope-1 {levels outside the counted cycles' range widened by 5% of VDD fail} -body {
     set levels [concat {0.05 0.30 0.10 0.30} [lrepeat 128 0.25 0.30]]
     modulator::envelope_flags $levels 0.5
 } -result [concat 0 0 [lrepeat 128 1]]
 
-test envelope-2 {a low level 100 cycles from the end sets the range, one just below it fails} -body {
+test envelope-2 {a low level early in the counted cycles sets the range, one just below it fails} -body {
     set levels [lrepeat 140 0.25 0.30]
     lset levels 80 0.15
     lset levels 10 0.124
@@ -168,9 +185,15 @@ test envelope-2 {a low level 100 cycles from the end sets the range, one just be
     lrange [modulator::envelope_flags $levels 0.5] 4 7
 } -result {1 0 1 1}
 
-test envelope-3 {a record shorter than the steady envelope fails} -body {
-    modulator::envelope_flags [lrepeat 127 0.25 0.30] 0.5
-} -returnCodes error -result {the record has 127 cycles of state levels, fewer than the 128 of the steady envelope}
+test envelope-3 {a level before the counted cycles does not set the range} -body {
+    set levels [lrepeat 140 0.25 0.30]
+    lset levels 62 0.15
+    lrange [modulator::envelope_flags $levels 0.5] 30 32
+} -result {1 0 1}
+
+test envelope-4 {a record too short for the steady envelope fails} -body {
+    modulator::envelope_flags [lrepeat 63 0.25 0.30] 0.5
+} -returnCodes error -result {the record has 63 cycles of state levels, fewer than 64 for the steady envelope}
 
 test count-4 {the corrected count of 32 cycles from each cycle against the final density} -body {
     set bits [concat {1 1 1 1} [lrepeat 40 1 0]]
