@@ -12,6 +12,10 @@ T {Replica} -1200 -480 0 0 0.4 0.4 {}
 T {Error amplifier} -980 -480 0 0 0.4 0.4 {}
 T {Enhanced mirror and input pair} -340 -480 0 0 0.4 0.4 {}
 T {Second stage} 140 -480 0 0 0.4 0.4 {}
+T {Mirror gate} 560 -480 0 0 0.4 0.4 {}
+T {The mirror's gates sit on vbpm, the gate of a diode M3r whose body is g, the error amplifier's balance level, and which carries
+half the current of one input device. y then balances the mirror near g at every corner, so the error amplifier needs
+little input and x stays on first: on vbp, y had to move from 0.11 V (ss_cold) to 0.35 V (ff_hot) and x missed by 19 mV.} -1240 -760 0 0 0.2 0.2 {}
 N -1240 -400 -1140 -400 {lab=vdd}
 N -1140 -400 -940 -400 {lab=vdd}
 N -940 -400 -700 -400 {lab=vdd}
@@ -89,6 +93,17 @@ N 300 -270 300 -100 {lab=out}
 N 300 -100 300 70 {lab=out}
 N 250 -100 300 -100 {lab=out}
 N 300 -100 400 -100 {lab=out}
+N 300 -400 640 -400 {lab=vdd}
+N 640 -400 640 -330 {lab=vdd}
+N 300 240 640 240 {lab=vss}
+N 640 130 640 240 {lab=vss}
+N 640 -270 640 -220 {lab=vbpm}
+N 640 -220 640 70 {lab=vbpm}
+N 600 -300 580 -300 {lab=vbpm}
+N 580 -300 580 -220 {lab=vbpm}
+N 580 -220 640 -220 {lab=vbpm}
+N 640 -300 700 -300 {lab=g}
+N 640 100 700 100 {lab=inp}
 C {ipin.sym} -120 160 3 0 {name=p1 lab=inp}
 C {ipin.sym} -240 160 3 0 {name=p2 lab=inn}
 C {opin.sym} 400 -100 0 0 {name=p3 lab=out}
@@ -231,7 +246,7 @@ a slow tail in the integrator step} -490 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -320 -300 0 0 {name=M3
 L=0.5
 W=15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -242,14 +257,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -340 -300 0 0 {name=l10 lab=vbp}
+C {lab_pin.sym} -340 -300 0 0 {name=l10 lab=vbpm}
 T {L=0.5: body pole near 4 MHz.
-W=15 puts y low enough that
-MB keeps headroom at ff_hot} -290 -375 0 0 0.2 0.2 {}
+Gate on vbpm, so y sits near g
+at every corner. nf=2 as M3r} -290 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -300 0 1 {name=M4
 L=0.5
 W=15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,7 +275,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -300 0 1 {name=l11 lab=vbp}
+C {lab_pin.sym} -20 -300 0 1 {name=l11 lab=vbpm}
 T {matches M3} -50 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -140 3 0 {name=Cm W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {350 fF, ties y
@@ -339,3 +354,39 @@ for gain. nf=2 with vss on
 the shared diffusion} 320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -100 1 0 {name=Cc W=10.8 L=10.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {Miller, 240 fF} 190 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -300 0 0 {name=M3r
+L=0.5
+W=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 700 -300 0 1 {name=l19 lab=g}
+C {lab_wire.sym} 610 -220 0 0 {name=l20 lab=vbpm}
+T {one finger of M3, diode,
+body on g} 660 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 100 2 1 {name=M1r
+L=4
+W=7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 600 100 0 0 {name=l21 lab=vbn}
+C {lab_pin.sym} 700 100 0 1 {name=l22 lab=inp}
+T {one finger of M1, body on inp
+(vcm), deep n-well} 660 150 0 0 0.2 0.2 {}
