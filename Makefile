@@ -57,7 +57,7 @@ check: test signoff pending
 
 # block benches at the crossings of the ranges, outside CI; doc/crossings.rst records the results
 CROSSINGS := signoff/crossings/blendsm-crossings.toml
-CROSSING_CORNERS := ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_CORNERS := ff_hot_low ss_cold_rc_low ff_hot_rc_high ss_cold_high ff_cold
 CROSSING_BENCHES := clockgen comparator switch levelshift stability cmrr junction
 
 crossings: netlists
