@@ -3,59 +3,108 @@ Crossings
 
 The corners in CI are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C) and ff_hot (ff, 0.55 V, 70 C). The ranges of the
 specification also allow corners that cross them, and ``make crossings`` runs the shortest block benches once at
-three of those, outside CI, from ``signoff/crossings/blendsm-crossings.toml``. The figures below come from that
-target on the schematic netlists of the commit that added this page. The dc, testmode and trim benches were not
-run at these corners.
+five of those, outside CI, from ``signoff/crossings/blendsm-crossings.toml``:
+
+- ff_hot_low: ff, 0.45 V, 70 C, fast passives (fast and hot at the low supply);
+- ss_cold_rc_low: ss, 0.45 V, 0 C, fast passives (passives against transistors);
+- ff_hot_rc_high: ff, 0.55 V, 70 C, slow passives (passives against transistors);
+- ss_cold_high: ss, 0.55 V, 0 C, slow passives (slow and cold at the high supply);
+- ff_cold: ff, 0.55 V, 0 C, fast passives (fast and cold).
+
+The figures below come from that target's benches, each run once with ``signoff sim`` on this machine, on the
+schematic netlists of commit b0d5ff2 (the first amplifier with its mirror gates on the replica line). The dc,
+testmode and trim benches were not run at these corners. Misses are in bold.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, figure
-     - ff_hot_low (ff, 0.45 V, 70 C, fast passives)
-     - ss_cold_rc_low (ss, 0.45 V, 0 C, fast passives)
-     - ff_hot_rc_high (ff, 0.55 V, 70 C, slow passives)
+   * - Bench, figure (limit)
+     - ff_hot_low
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+     - ss_cold_high
+     - ff_cold
    * - clockgen non-overlap, ns (100 to 500)
-     - **68** to 82
-     - 296 to 328
-     - 171 to 229
-   * - clockgen early gap, ns
-     - 65
-     - 480
+     - **73** to 89
+     - 270 to 352
+     - 193 to 234
+     - 460 to **519**
+     - 149 to 207
+   * - clockgen early gap, ns (20 or more)
      - 64
+     - 468
+     - 59
+     - 218
+     - 80
    * - clockgen boost ratio, VDD (2 or more)
      - 2.17
-     - 2.57
-     - 2.37
+     - 2.51
+     - 2.34
+     - 2.58
+     - 2.45
+   * - clockgen boost peak, V (1.8 or less)
+     - 1.22
+     - 1.28
+     - 1.53
+     - 1.59
+     - 1.54
    * - clockgen overlap during the supply ramp, ns
      - **1200**
      - 0
-     - **200**
+     - **150**
+     - 0
+     - 0
    * - comparator decision on 1 mV, ns (300 or less)
      - 30
      - 297
      - 17
+     - 59
+     - 21
    * - switch Ron C, ns (100 or less)
      - 3.6
-     - 69.7
+     - 69.8
      - 2.2
+     - 14.0
+     - 2.7
    * - levelshift delay rise / fall, ns (1000 or less)
      - 18 / 18
      - 135 / 173
      - 15 / 5
+     - 25 / 30
+     - 23 / 13
    * - stability pm_integrator1 / pm_integrator2 / pm_mirror, deg (45 or more)
-     - 64 / 80 / 63
-     - 50 / 59 / 61
-     - 64 / 76 / 56
+     - 55.8 / 80.1 / 62.6
+     - 51.8 / 59.9 / 62.3
+     - 54.5 / 77.7 / 66.2
+     - 52.2 / 58.5 / 65.1
+     - 51.9 / 62.0 / 60.2
+   * - ota1 DC gain, dB (40 or more)
+     - 41.6
+     - 43.3
+     - 43.2
+     - 45.4
+     - 45.3
    * - cmrr, dB (30 or more)
-     - **25.4**
-     - 32.3
-     - 31.8
+     - 38.2
+     - 41.2
+     - 39.7
+     - 57.2
+     - 51.8
    * - junction offset, mV (0.5 or less)
-     - 0.39
+     - 0.17
      - 0.004
-     - 0.27
+     - 0.10
+     - 0.002
+     - 0.004
 
-Three misses stand in ``signoff/pending``. At the fast process and the low supply the non-overlap runs short
-(68 ns) and ota1's CMRR falls to 25.4 dB. Neither cause has been analysed yet. During the supply ramp at
-the fast process both phases' lines sit near half of VDD together for a while, before the clock starts. The
-crossings of the slow process at 0.55 V and of the fast process at 0 C are not run yet.
+Three misses stand in ``signoff/pending``, none analysed yet:
+
+- At the fast process and the low supply the non-overlap runs short (73 ns). The starved delay cells take their
+  current from vbn, the amplifiers' bias line; no run has yet tested whether that is the cause.
+- At the slow process, 0 C and the high supply the longest gap is 519 ns against 500 ns. Together with the first
+  miss, the gap spreads beyond the 100 ns to 500 ns window across supply as well as process.
+- During the supply ramp at the fast process both phases' lines sit near half of VDD together, for 1.2 us at
+  0.45 V and 150 ns at 0.55 V with slow passives, before the clock starts.
+
+ota1's CMRR at the fast process and the low supply was 25.4 dB before the mirror gates moved to the replica line;
+it is now 38.2 dB, and the comparator's 297 ns at ss_cold_rc_low is within its 300 ns, with 3 ns to spare.
