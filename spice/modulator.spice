@@ -12,4 +12,15 @@ Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd vss integr
 
 Xadder vin vref x1 x2 sum reference p1in_bst p1ref_bst p1_bst p2_bst vdd vss adder
 Xcomparator sum reference cmp_clk bit vdd vss comparator
+
+* wiring estimates, not extracted: 5 fF a line and 1 fF a switch, as on the clock generator bench
+Cwire_p1e p1e_bst vss 7f
+Cwire_p1in p1in_bst vss 7f
+Cwire_p1ref p1ref_bst vss 7f
+Cwire_p1 p1_bst vss 8f
+Cwire_p2e p2e_bst vss 7f
+Cwire_p2 p2_bst vss 11f
+Cwire_dhi dhi_bst vss 6f
+Cwire_dlo dlo_bst vss 6f
+Cwire_cmp_clk cmp_clk vss 5f
 .ends modulator

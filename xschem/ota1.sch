@@ -104,6 +104,13 @@ N 580 -300 580 -220 {lab=vbpm}
 N 580 -220 640 -220 {lab=vbpm}
 N 640 -300 700 -300 {lab=g}
 N 640 100 700 100 {lab=inp}
+N 640 240 960 240 {lab=vss}
+N 800 130 800 240 {lab=vss}
+N 880 130 880 240 {lab=vss}
+N 960 130 960 240 {lab=vss}
+N 800 20 800 70 {lab=x}
+N 880 20 880 70 {lab=first}
+N 960 20 960 70 {lab=y}
 C {ipin.sym} -120 160 3 0 {name=p1 lab=inp}
 C {ipin.sym} -240 160 3 0 {name=p2 lab=inn}
 C {opin.sym} 400 -100 0 0 {name=p3 lab=out}
@@ -390,3 +397,10 @@ C {lab_pin.sym} 600 100 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 700 100 0 1 {name=l22 lab=inp}
 T {one finger of M1, body on inp
 (vcm), deep n-well} 660 150 0 0 0.2 0.2 {}
+T {Wiring estimates, not extracted} 760 -40 0 0 0.3 0.3 {}
+C {capa.sym} 800 100 0 0 {name=Cwire_x value=3f m=1}
+C {capa.sym} 880 100 0 0 {name=Cwire_first value=5f m=1}
+C {capa.sym} 960 100 0 0 {name=Cwire_y value=3f m=1}
+C {lab_pin.sym} 800 20 0 0 {name=l25 lab=x}
+C {lab_pin.sym} 880 20 0 0 {name=l23 lab=first}
+C {lab_pin.sym} 960 20 0 0 {name=l24 lab=y}
