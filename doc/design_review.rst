@@ -6,7 +6,8 @@ behavioural calculation. Each finding below was checked against the kit's model 
 equations, and the plan was fixed before the circuits were drawn. A second reading of the plan and the
 specification added case T1, and the first whole-modulator runs changed the architecture in two places, T2 and
 T3, which were reviewed the same way. The review of the first whole-modulator build added F1 to F12 to the plan,
-of which F1 and F3 are covered here so far, and the loop's runs after the rescaling added T4. The last column names the run or test that covers each case and where it
+and the loop's runs after the rescaling added T4. The first amplifier's mirror-gate bias (under F2) changed the
+architecture again; no separate reviewer has read that change yet, which is written down in the pending list. The last column names the run or test that covers each case and where it
 stands in the whole run at the commit that last edited this table (schematic figures).
 
 .. list-table::
@@ -121,6 +122,24 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - The dc bench's run_time_s. Not met, and out of reach on this netlist: with ideal sources in place of the
        whole clock generator, a diagnostic only, the rest of the modulator still needs about 160 s at trtol 1.
        It stands in the pending list.
+   * - F2
+     - ota1's DC gain was 25.7 dB at tt and 21.4 dB at ff_hot against the plan's 40 dB: M4 at L=0.5 and the
+       junctions of the nine M9 units on node first loaded the first stage, and M10 capped the second.
+     - Blocks density at ff_hot
+     - Longer mirror and second-stage devices, M3 and M4 at W=15 with two fingers, and the mirror's gates on a
+       line of their own, vbpm, from a replica diode whose body sits at the error amplifier's balance level, so
+       that the trip point of the second stage stays centred at every corner (see the failure note on ota1's
+       offset at ss_cold).
+     - The stability bench, own row ota1_gain_db, min 40 dB. Met on the schematic (signoff sim at 214e39a):
+       44.4, 43.3 and 43.2 dB at tt, ss_cold and ff_hot, with phase margins of 52 deg or more.
+   * - F2b
+     - CMRR was the first stage's gain times the error amplifier's, 31.4 dB at tt, and x missed ref by 22 mV at
+       ff_hot.
+     - Blocks cmrr
+     - The same changes as F2. The replica's body follows the input common mode, so the mirror's gate line
+       carries the common-mode step that the input pair makes.
+     - The cmrr bench. Met on the schematic (signoff sim at 214e39a): 53.1, 41.2 and 39.7 dB at tt, ss_cold
+       and ff_hot, and 32.0 dB to 62.8 dB over the eight mismatch samples at tt.
    * - F3
      - At a2 = 1/2 the second integrator sits above 0.45 V in about half the cycles at +0.75 FS at tt, and the
        loop equations leave only 0.125 FS of margin there.
@@ -129,6 +148,85 @@ stands in the whole run at the commit that last edited this table (schematic fig
        a1 a2 b2 = 1. The dc bench prints the least settled distance of x1 and x2 from either rail.
      - The dc bench, rows headroom (every corner) and headroom_typical (tt), limit 50 mV. Met: 138 mV at least
        at tt, 80 mV at ss_cold and 152 mV at ff_hot, and transfer_typical is met at all four inputs.
+   * - F4
+     - startup_us printed the record length as a time where x2's swing kept the states outside 10% to 90% of
+       VDD, and the first clock edge elsewhere, although the boosted lines settle only near 96 us.
+     - Blocks startup
+     - The dc bench saves vcm, vbn, vbp, each OTA's y and every boosted line. Start-up is the first cycle after
+       which the bias nodes stay within 1% of their band, the boosted phase-end levels within 3%, both states
+       inside their steady envelope and a 32-cycle running count within one of the final density; the bands
+       come from the counted cycles. A record that never starts gives no figure and fails.
+     - The dc bench at every corner, with the measurement's tests. On the schematic (signoff sim at 214e39a)
+       the latest start-up was 178 us at ss_cold, +0.5 FS. With the wiring estimates (signoff sim at bc19774)
+       it is 217 us there, from a loop overload after power-up (see the failure note on it), and the row stands
+       in the pending list.
+   * - F5
+     - A settling tail of about 2 us left 1.2% at tt; vbn and vbp rippled by 24 mV and 36 mV, and vbp was still
+       25 mV off at the start of the transfer.
+     - Blocks settling
+     - vbn and vbp are held by 1 pF MIM capacitors. The clock generator's delay cells still share vbn with the
+       amplifiers, and no AC or step run has located the remaining doublet yet.
+     - The settling bench. Not met on the schematic (signoff sim at 214e39a): 0.44%, 0.20% and 1.93% at tt,
+       ss_cold and ff_hot against 0.1%. Settling and the clock generator's own bias line stand in the pending
+       list.
+   * - F6
+     - At the fast process, 0.45 V and 70 C the non-overlap was 68 ns and the CMRR 25.4 dB; both phases sat
+       near half of VDD together during the ramp; two crossings were not run.
+     - Blocks the crossings
+     - ``make crossings`` now runs all five crossings. The non-overlap delay does not yet track the supply, and
+       the phases are not yet held off until the boosted rail and the bias are up.
+     - The crossings page records each bench at each crossing; the misses stand in the pending list.
+   * - F7
+     - ota1 was written from a device list as 183 symbols and 140 labels with no wire.
+     - Schematics unreadable
+     - Every leaf schematic is drawn with wires in the customary arrangement; the clock generator is a
+       hierarchy of one tripler, one starved delay and the gates, each drawn once and instanced. Only the trim
+       array, a regular array, comes from a writer.
+     - The netlists that every bench runs come from those schematics (make netlists). Done.
+   * - F8
+     - No deep n-well junction in any netlist; no wire estimate on the boosted lines, cmp_clk or ota1's inner
+       nodes; one shared 10 kOhm on the testmode bench's shorted input; the settling bench driven by ideal
+       sources.
+     - Degrades every figure
+     - Each pin of the shorted input has its own 10 kOhm, and vin and vref carry an estimated 1 pF of pad and ESD
+       capacitance. The eight boosted lines and cmp_clk carry the clock generator bench's wire estimate (5 fF a
+       line and 1 fF a switch) in the modulator, and ota1's x, y and first carry 3 fF, 3 fF and 5 fF. The kit's
+       p-well to deep n-well diodes were added and moved the operating point to a second solution above the
+       supply, so they are out again (see the failure note on the deep n-well junctions).
+     - The testmode bench and every whole-modulator bench. The diodes and the settling bench's drive stand in
+       the pending list.
+   * - F9
+     - The comparator fired 4 ns to 10 ns before p1e_bst fell, so its kickback stepped vin, x1, x2 and the adder
+       top at each decision.
+     - Degrades density
+     - The comparator clock comes from the boosted early line itself, gated so that only its falling edge starts
+       an evaluation (see the failure note on the comparator clock's pulse).
+     - The dc bench prints the least margin between the top plates opening and the comparator firing. Positive
+       on the schematic: +2.4 ns at tt on a 40-cycle copy, +32 ns at ss_cold and +0.84 ns at ff_hot in whole dc
+       runs (signoff sim at 214e39a). It is printed, not a row.
+   * - F10
+     - The boosted lines peak at 1.59 V at tt, about 1.75 V at 0.55 V, and the boost_peak row was only judged on
+       the clock generator bench.
+     - Device rating
+     - The dc bench prints the highest boosted level of the whole run.
+     - Own row boost_peak_modulator, max 1.8 V, at every corner. Met on the schematic (signoff sim at 214e39a):
+       1.54 V at ff_hot.
+   * - F11
+     - The trim bench counted bits itself in a core-only run, and took the untrimmed offset from the test-mode
+       run.
+     - Blocks offset_trimmed on the tester
+     - The trim bench runs the test-mode step on blendsm with the controller in d_cosim, feeds the latched count
+       to the trim procedure, and takes the untrimmed offset from a normal-mode run at code 32.
+     - The trim bench. At tt, nominal sample (signoff sim at b54bf3d): count 129, untrimmed 128, code 31,
+       offset 0.27% of FS before and 0.37% after trim.
+   * - F12
+     - pm_mirror held node y with 1 F, which cut the main path too, so it followed the integrator loop: the
+       Miller-capacitor fault moved it from 55.5 to 28.4 deg.
+     - Stability unproven
+     - A Tian probe across the strap between M6's drain and y breaks the error amplifier's loop itself, in both
+       phases and both OTAs.
+     - The stability bench, pm_mirror. Met on the schematic (signoff sim at 214e39a): 63.5, 67.6 and 60.8 deg at
+       tt, ss_cold and ff_hot. The planted Miller fault is caught by pm_integrator1.
    * - T4
      - At the default trtol of 7 the solver steps 20 ns to 40 ns across the comparator's regeneration, which no
        breakpoint marks, and some latches come out of the step in the wrong state. At +0.75 FS 6 of 68

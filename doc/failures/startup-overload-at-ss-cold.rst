@@ -1,0 +1,20 @@
+Start-up at ss_cold: the loop overloads from its power-up state
+================================================================
+
+With the wiring estimates on the boosted lines, the comparator clock and ota1's inner nodes, the dc run at
+ss_cold, +0.5 FS, gives a start-up of 217 us against 200 us (signoff sim on the schematic at bc19774; the same
+run without the estimates gave 178 us at 214e39a). The density, 193 counts against 192, and every other row of
+that run are met.
+
+Cause. Reading the settled x1 and x2 of each cycle and each bias node's cycle mean from that run shows the
+sequence. After the supply ramp both integrators sit near the lower rail (x1 at 0.10 V, x2 at 0.08 V), so the
+comparator gives zeros for the first six cycles although the input asks for three ones in four. x1 climbs to the
+upper rail (0.445 V with VDD at 0.45 V) in cycles 5 to 8, x2 follows to 0.44 V in cycles 12 to 24, and x1 swings
+down to 17 mV in cycle 24 before the loop recovers. The bias nodes move with that overload (vcm by 6 mV, vbp by
+5 mV and ota1's y by 13 mV in cycle 25), so the bias band is the last to settle, at cycle 26. This is a
+large-signal recovery of the second-order loop from a state far from its steady one, and how long it lasts
+depends on small changes of the start (178 us and 217 us above).
+
+Fix, not made yet: hold both integrators reset, Cf1 and Cf2 shorted with the outputs at mid-rail, until the
+boosted lines and the bias are up, so the loop starts near its steady state. The same hold would keep both
+phases off during the ramp (the overlap found at the fast crossings). The row stays in the pending list.
