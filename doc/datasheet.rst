@@ -19,7 +19,17 @@ Each clock period has two phases. In phase 1 (clk high) Cs1 samples vin against 
 and the passive adder forms u + 8 x1 + 16 x2 on a top plate that phase 2 resets to VDD. The comparator decides in
 the gap between the early and late ends of phase 1, and its SR latch holds the bit for the rest of the period. In
 phase 2 Cs1's bottom plate goes to the rail that the bit selects (1 selects vdd) and both integrators update. All
-switches are NMOS with gates boosted to 2.2 VDD to 2.6 VDD.
+switches are NMOS with gates boosted to 2.2 VDD to 2.6 VDD. The comparator starts evaluating on the fall of the
+boosted early phase 1 itself, so the top plates are open before its kickback arrives.
+
+The first amplifier, ota1, is a two-stage OTA built for the 0.5 V rail. Its input pair is a body-driven, tail-less
+NMOS pair in deep n-well, and its load is an enhanced body-driven current mirror: a body-input PMOS error
+amplifier holds the diode side's drain x at the output side's level by driving the mirror's bodies y, which matches
+the two mirror devices and raises the CMRR by the error amplifier's gain. The mirror's gates sit on their own line,
+the gate of a one-finger replica diode whose body is the error amplifier's balance level, so y stays near that
+level at every corner and the amplifier's systematic offset stays within a few millivolts. A Miller-compensated
+body-driven inverter is the second stage. The second amplifier, ota2, is ota1 at half the width, current and Miller
+capacitor, with its mirror's gates still on vbp. Every device is gate-biased from the 100 nA input, and vbn and vbp are held by 1 pF MIM capacitors.
 
 Both integrators have a gain of 1/4 a cycle (Cs1 312 units against Cf1 1248, Cs2 76 against Cf2 302, all of one
 1 x 1 um MIM unit), and the adder's branches are 9, 72 and 144 units against a 225-unit reference side. With these

@@ -6,8 +6,10 @@ behavioural calculation. Each finding below was checked against the kit's model 
 equations, and the plan was fixed before the circuits were drawn. A second reading of the plan and the
 specification added case T1, and the first whole-modulator runs changed the architecture in two places, T2 and
 T3, which were reviewed the same way. The review of the first whole-modulator build added F1 to F12 to the plan,
-and the loop's runs after the rescaling added T4. The first amplifier's mirror-gate bias (under F2) changed the
-architecture again; no separate reviewer has read that change yet, which is written down in the pending list. The last column names the run or test that covers each case and where it
+and the loop's runs after the rescaling added T4. The first amplifier's mirror-gate line (under F2) changed the
+architecture again, and a reviewer who saw only the specification, the plan and the changed amplifier's netlist
+added T5. That review made its own bias from a 40 nA diode pair, because it did not see the bias block, so its
+figures differ from the project's runs. The last column names the run or test that covers each case and where it
 stands in the whole run at the commit that last edited this table (schematic figures).
 
 .. list-table::
@@ -237,3 +239,27 @@ stands in the whole run at the commit that last edited this table (schematic fig
        agrees with its input, and a 10 ns largest step gives the same bits. Runs take about 1.6 times as long.
      - The dc bench at every corner. Met: the density is within 0.78% of FS at ss_cold and ff_hot and within
        1.56% at tt at all seven inputs.
+   * - T5
+     - The replica stack has too little supply: VDD is M3r's V_SG plus M1r's V_DS, and M3r's V_SG runs from 36 mV
+       at ff_hot to 393 mV at ss_cold, so M1r has 57 mV at ss_cold and M3r 36 mV at ff_hot (51 mV at ff, 0.45 V,
+       70 C), against about 4 kT/q for saturation. y then misses g by -57 mV and +142 mV, and the review's
+       CMRR at ff_hot is 34.3 dB against 44.0 dB with the old gates. M3r's junctions, forward-biased by 0.35 V
+       at ff_hot, put 0.78 nA into g and move the offset by 0.89 mV. The project's own operating point at ff_hot
+       gave M3r 54 mV and an offset of -3.1 mV, over the plan's 2.5 mV systematic budget.
+     - Degrades cmrr at extraction and the offset budget
+     - Not made yet. The review suggests holding M3r's drain at the mirror's drain level in place of a plain
+       diode, and M3r's body from a copy of the error amplifier's balance branch.
+     - The cmrr bench holds 39.7 dB at ff_hot and 38.2 dB at ff, 0.45 V, 70 C on the schematic. The stack and
+       the offset stand in the pending list.
+   * - T5b
+     - A second error-amplifier loop runs from x through MA, g, M3r's body and vbpm to M3, not through the strap,
+       so the stability bench's probe never opens it. Alone, with y held, the review found 28.2 dB of gain and
+       29.2 deg of margin at tt and 23.0 deg at ss_cold. With every loop closed, the strap break gives 70.6 deg
+       at tt and a 2 mV input step settles after one overshoot, so no instability was shown.
+     - Leaves pm_mirror short of the whole mirror
+     - Break the loop at M3r's body as well, in both phases, and hold both figures.
+     - A trial copy of the stability bench, not committed, put a metal strap between g and M3r's body and a Tian
+       probe across it in both phases of the first integrator, with every other loop closed. The return ratio
+       there peaks at 0.35 (-9 dB) at tt, 0.23 at ss_cold and 0.26 at ff_hot, so it never crosses unity and the
+       loop cannot ring on its own at that break (signoff sim of the trial at 241daa5, schematic). The probe
+       and a row on it are not in the product bench yet; that stands in the pending list.
