@@ -127,6 +127,18 @@ Iprobe_ms1 0 xmirror_second1.xota.ea DC 0 AC 0
 Vprobe_ms2 xmirror_second2.xota.y xmirror_second2.xota.ea DC 0 AC 1
 Iprobe_ms2 0 xmirror_second2.xota.ea DC 0 AC 0
 
+* The first amplifier's replica loop, from x through the error amplifier's g and
+* M3r's body to the mirror's gates, bypasses the strap to y, so it gets a probe of
+* its own across the strap between g and M3r's body, with every other loop closed.
+Xreplica_first1 vdd first_loop phase=1
+Xreplica_first2 vdd first_loop phase=2
+Vclose_rf1 xreplica_first1.x1 xreplica_first1.x1_ota 0
+Vclose_rf2 xreplica_first2.x1 xreplica_first2.x1_ota 0
+Vprobe_rf1 xreplica_first1.xota.gb xreplica_first1.xota.g DC 0 AC 1
+Iprobe_rf1 0 xreplica_first1.xota.g DC 0 AC 0
+Vprobe_rf2 xreplica_first2.xota.gb xreplica_first2.xota.g DC 0 AC 1
+Iprobe_rf2 0 xreplica_first2.xota.g DC 0 AC 0
+
 .control
 op
 print v(xfirst2.x1) v(xfirst2.sum) v(xfirst2.vcm) v(xsecond2.x2) v(xsecond2.sum) v(xsecond2.vcm)
@@ -141,6 +153,8 @@ let tv_mf1 = -v(xmirror_first1.xota.ea)/v(xmirror_first1.xota.y)
 let tv_mf2 = -v(xmirror_first2.xota.ea)/v(xmirror_first2.xota.y)
 let tv_ms1 = -v(xmirror_second1.xota.ea)/v(xmirror_second1.xota.y)
 let tv_ms2 = -v(xmirror_second2.xota.ea)/v(xmirror_second2.xota.y)
+let tv_rf1 = -v(xreplica_first1.xota.g)/v(xreplica_first1.xota.gb)
+let tv_rf2 = -v(xreplica_first2.xota.g)/v(xreplica_first2.xota.gb)
 let a_1 = v(xfirst2.x1_ota)/(v(xfirst2.vcm) - v(xfirst2.sum))
 let a_2 = v(xsecond2.x2_ota)/(v(xsecond2.vcm) - v(xsecond2.sum))
 
@@ -161,6 +175,10 @@ alter @iprobe_mf1[acmag] = 1
 alter @iprobe_mf2[acmag] = 1
 alter @iprobe_ms1[acmag] = 1
 alter @iprobe_ms2[acmag] = 1
+alter @vprobe_rf1[acmag] = 0
+alter @vprobe_rf2[acmag] = 0
+alter @iprobe_rf1[acmag] = 1
+alter @iprobe_rf2[acmag] = 1
 ac dec 20 1 100meg
 
 * Middlebrook's combination of the two injections
@@ -180,6 +198,10 @@ let t_mf1 = (ac1.tv_mf1*ti_mf1 - 1)/(ac1.tv_mf1 + ti_mf1 + 2)
 let t_mf2 = (ac1.tv_mf2*ti_mf2 - 1)/(ac1.tv_mf2 + ti_mf2 + 2)
 let t_ms1 = (ac1.tv_ms1*ti_ms1 - 1)/(ac1.tv_ms1 + ti_ms1 + 2)
 let t_ms2 = (ac1.tv_ms2*ti_ms2 - 1)/(ac1.tv_ms2 + ti_ms2 + 2)
+let ti_rf1 = (1 + i(vprobe_rf1))/(-i(vprobe_rf1))
+let ti_rf2 = (1 + i(vprobe_rf2))/(-i(vprobe_rf2))
+let t_rf1 = (ac1.tv_rf1*ti_rf1 - 1)/(ac1.tv_rf1 + ti_rf1 + 2)
+let t_rf2 = (ac1.tv_rf2*ti_rf2 - 1)/(ac1.tv_rf2 + ti_rf2 + 2)
 let a_1 = ac1.a_1
 let a_2 = ac1.a_2
 
@@ -199,6 +221,10 @@ let re_mirror_second1 = real(t_ms1)
 let im_mirror_second1 = imag(t_ms1)
 let re_mirror_second2 = real(t_ms2)
 let im_mirror_second2 = imag(t_ms2)
+let re_replica_first1 = real(t_rf1)
+let im_replica_first1 = imag(t_rf1)
+let re_replica_first2 = real(t_rf2)
+let im_replica_first2 = imag(t_rf2)
 let re_ota1 = real(a_1)
 let im_ota1 = imag(a_1)
 let re_ota2 = real(a_2)
@@ -207,7 +233,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata stability.txt re_first1 im_first1 re_first2 im_first2 re_second1 im_second1 re_second2 im_second2
 + re_mirror_first1 im_mirror_first1 re_mirror_first2 im_mirror_first2
-+ re_mirror_second1 im_mirror_second1 re_mirror_second2 im_mirror_second2 re_ota1 im_ota1 re_ota2 im_ota2
++ re_mirror_second1 im_mirror_second1 re_mirror_second2 im_mirror_second2
++ re_replica_first1 im_replica_first1 re_replica_first2 im_replica_first2 re_ota1 im_ota1 re_ota2 im_ota2
 rusage everything > rusage.txt
 .endc
 .end

@@ -257,9 +257,10 @@ stands in the whole run at the commit that last edited this table (schematic fig
        29.2 deg of margin at tt and 23.0 deg at ss_cold. With every loop closed, the strap break gives 70.6 deg
        at tt and a 2 mV input step settles after one overshoot, so no instability was shown.
      - Leaves pm_mirror short of the whole mirror
-     - Break the loop at M3r's body as well, in both phases, and hold both figures.
-     - A trial copy of the stability bench, not committed, put a metal strap between g and M3r's body and a Tian
-       probe across it in both phases of the first integrator, with every other loop closed. The return ratio
-       there peaks at 0.35 (-9 dB) at tt, 0.23 at ss_cold and 0.26 at ff_hot, so it never crosses unity and the
-       loop cannot ring on its own at that break (signoff sim of the trial at 241daa5, schematic). The probe
-       and a row on it are not in the product bench yet; that stands in the pending list.
+     - ota1 has a metal strap between g and M3r's body, and the stability bench breaks the loop there with a
+       Tian probe in both phases of the first integrator, every other loop closed. Where that return ratio
+       crosses 1, its margin joins pm_mirror; where it stays below 1 the loop cannot ring on its own, and the
+       bench prints its peak as replica_peak_db.
+     - The stability bench, pm_mirror and replica_peak_db. On the schematic (signoff sim at the commit that
+       added the probe) the return ratio peaks at -8.9, -12.5 and -11.5 dB at tt, ss_cold and ff_hot, so it
+       never crosses 1, and pm_mirror stays 63.5, 67.6 and 60.8 deg.

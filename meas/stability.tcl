@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] modulator.tcl]
 namespace eval stability {
     # integrator loops in phases 1 and 2, error-amplifier loops, open-loop OTA gains
     variable loops {first1 first2 second1 second2 mirror_first1 mirror_first2 mirror_second1 mirror_second2}
+    # ota1's replica loop, broken at M3r's body with the others closed, may stay below 1
+    variable local_loops {replica_first1 replica_first2}
     variable amplifiers {ota1 ota2}
 }
 
@@ -91,8 +93,21 @@ proc stability::dc_gain {data name} {
     return [expr {20.0 * log10($magnitude)}]
 }
 
+# Highest magnitude of a response, in dB
+proc stability::peak_db {magnitudes} {
+    if {[llength $magnitudes] == 0} {
+        error "the response is empty"
+    }
+    set peak [tcl::mathfunc::max {*}$magnitudes]
+    if {$peak <= 0.0} {
+        error "the response is zero at every frequency"
+    }
+    return [expr {20.0 * log10($peak)}]
+}
+
 proc stability::figures {data} {
     variable loops
+    variable local_loops
     variable amplifiers
 
     set frequencies [waveform::column $data frequency]
@@ -101,6 +116,19 @@ proc stability::figures {data} {
         lassign [stability::response $data $name] magnitudes phases
         lassign [stability::margin $frequencies $magnitudes $phases] gain crossing margin
         dict set result $name [dict create gain_db $gain crossing_hz $crossing margin_deg $margin]
+    }
+
+    # A local loop whose return ratio stays below 1 at every frequency has no margin to
+    # give, because it cannot ring on its own at that break.
+    foreach name $local_loops {
+        lassign [stability::response $data $name] magnitudes phases
+        set peak [stability::peak_db $magnitudes]
+        if {$peak > 0.0} {
+            lassign [stability::margin $frequencies $magnitudes $phases] gain crossing margin
+            dict set result $name [dict create gain_db $peak crossing_hz $crossing margin_deg $margin]
+        } else {
+            dict set result $name [dict create gain_db $peak]
+        }
     }
     return $result
 }
@@ -116,11 +144,25 @@ proc stability::main {folder} {
 
     waveform::figure pm_integrator1_deg [stability::worst $loops first1 first2]
     waveform::figure pm_integrator2_deg [stability::worst $loops second1 second2]
-    waveform::figure pm_mirror_deg [expr {min([stability::worst $loops mirror_first1 mirror_first2],
+    set mirror [expr {min([stability::worst $loops mirror_first1 mirror_first2],
         [stability::worst $loops mirror_second1 mirror_second2])}]
-    foreach name $stability::loops {
-        waveform::figure pm_${name}_deg [dict get $loops $name margin_deg]
-        waveform::figure ugf_${name}_khz [expr {[dict get $loops $name crossing_hz] / 1e3}]
+    set replica_peak {}
+    foreach name $stability::local_loops {
+        set gain [dict get $loops $name gain_db]
+        if {$replica_peak eq {} || $gain > $replica_peak} {
+            set replica_peak $gain
+        }
+        if {[dict exists $loops $name margin_deg]} {
+            set mirror [expr {min($mirror, [dict get $loops $name margin_deg])}]
+        }
+    }
+    waveform::figure pm_mirror_deg $mirror
+    waveform::figure replica_peak_db $replica_peak
+    foreach name [concat $stability::loops $stability::local_loops] {
+        if {[dict exists $loops $name margin_deg]} {
+            waveform::figure pm_${name}_deg [dict get $loops $name margin_deg]
+            waveform::figure ugf_${name}_khz [expr {[dict get $loops $name crossing_hz] / 1e3}]
+        }
         waveform::figure loop_gain_${name}_db [dict get $loops $name gain_db]
     }
     foreach name {ota1 ota2} {

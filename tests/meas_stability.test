@@ -38,7 +38,8 @@ proc two_pole_margin {gain f1 f2} {
 # list of explicit {re im} pairs.
 proc record {folder responses} {
     file mkdir $folder
-    set names {first1 first2 second1 second2 mirror_first1 mirror_first2 mirror_second1 mirror_second2 ota1 ota2}
+    set names {first1 first2 second1 second2 mirror_first1 mirror_first2 mirror_second1 mirror_second2 ota1 ota2
+               replica_first1 replica_first2}
     set handle [open [file join $folder stability.txt] w]
     set header frequency
     foreach name $names {
@@ -61,16 +62,18 @@ proc record {folder responses} {
     close $handle
 }
 
-# loops with margins near 82, 58 and 25 degrees
+# loops with margins near 82, 58 and 25 degrees, and two that never reach 1
 set wide {300 1e3 2e6}
 set middle {300 1e3 4e5}
 set narrow {1000 1e3 2e5}
+set low {0.3 1e3 2e6}
+set lower {0.1 1e3 2e6}
 
 proc typical {} {
-    global wide middle
+    global wide middle low lower
     return [dict create first1 $wide first2 $wide second1 $wide second2 $wide \
         mirror_first1 $wide mirror_first2 $wide mirror_second1 $wide mirror_second2 $wide \
-        ota1 $middle ota2 $middle]
+        ota1 $middle ota2 $middle replica_first1 $low replica_first2 $lower]
 }
 
 proc figures_in {folder} {
@@ -176,6 +179,51 @@ test dc-gain-3 {a record without the ota1 columns fails} -body {
     close $handle
     list [catch {exec tclsh $script $folder} message] [regexp {gain_\w+ =} $message] \
         [regexp {re_ota1} $message]
+} -result {1 0 1}
+
+test replica-1 {a replica loop below 1 gives its peak and leaves the mirror margin alone} -body {
+    set first [makeDirectory replica_below]
+    record $first [typical]
+    set second [makeDirectory replica_below_swapped]
+    record $second [dict replace [typical] replica_first1 $lower replica_first2 $low]
+    set a [figures_in $first]
+    set b [figures_in $second]
+    lassign [two_pole_margin {*}$wide] crossing exact
+    list [format %.2f [dict get $a replica_peak_db]] [format %.2f [dict get $b replica_peak_db]] \
+        [expr {abs([dict get $a pm_mirror_deg] - $exact) < 0.3}] [dict exists $a pm_replica_first1_deg] \
+        [format %.2f [dict get $a loop_gain_replica_first2_db]]
+} -result {-10.46 -10.46 1 0 -20.00}
+
+test replica-2 {a replica loop that crosses 1 sets the mirror margin, in either phase} -body {
+    set first [makeDirectory replica_crossing]
+    record $first [dict replace [typical] replica_first1 $narrow]
+    set second [makeDirectory replica_crossing_swapped]
+    record $second [dict replace [typical] replica_first2 $narrow]
+    set a [figures_in $first]
+    set b [figures_in $second]
+    lassign [two_pole_margin {*}$narrow] crossing exact
+    list [expr {abs([dict get $a pm_mirror_deg] - $exact) < 0.3}] \
+        [expr {abs([dict get $b pm_mirror_deg] - $exact) < 0.3}] \
+        [expr {abs([dict get $a pm_replica_first1_deg] - $exact) < 0.3}] \
+        [format %.1f [dict get $b replica_peak_db]]
+} -result {1 1 1 60.0}
+
+test replica-3 {a record without the replica columns fails} -body {
+    set folder [makeDirectory replica_missing]
+    record $folder [typical]
+    set path [file join $folder stability.txt]
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set kept {}
+    foreach line $lines {
+        lappend kept [lrange $line 0 20]
+    }
+    set handle [open $path w]
+    puts $handle [join $kept "\n"]
+    close $handle
+    list [catch {exec tclsh $script $folder} message] [regexp {pm_mirror_deg =} $message] \
+        [regexp {re_replica_first1} $message]
 } -result {1 0 1}
 
 test fail-1 {a loop whose gain never reaches 1 fails with no figure} -body {

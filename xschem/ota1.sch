@@ -102,7 +102,7 @@ N 640 -220 640 70 {lab=vbpm}
 N 600 -300 580 -300 {lab=vbpm}
 N 580 -300 580 -220 {lab=vbpm}
 N 580 -220 640 -220 {lab=vbpm}
-N 640 -300 700 -300 {lab=g}
+N 640 -300 700 -300 {lab=gb}
 N 640 100 700 100 {lab=inp}
 N 640 240 960 240 {lab=vss}
 N 800 130 800 240 {lab=vss}
@@ -375,8 +375,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 700 -300 0 1 {name=l19 lab=g}
+C {lab_pin.sym} 760 -300 0 1 {name=l19 lab=g}
+C {sky130_fd_pr/res_generic_m1.sym} 730 -300 1 0 {name=Rstrap_g
+W=1
+L=1
+model=res_generic_m1
+mult=1}
+T {metal strap, where the stability
+bench breaks the replica's loop} 690 -280 0 0 0.2 0.2 {}
 C {lab_wire.sym} 610 -220 0 0 {name=l20 lab=vbpm}
+C {lab_wire.sym} 680 -300 0 0 {name=l26 lab=gb}
 T {one finger of M3, diode,
 body on g} 660 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 100 2 1 {name=M1r
