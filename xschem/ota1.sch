@@ -284,9 +284,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 -300 0 1 {name=l11 lab=vbpm}
 T {matches M3} -50 -375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -140 3 0 {name=Cm W=13.1 L=13.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {350 fF, ties y
-to x at the crossover} -290 -115 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -140 3 0 {name=Cm W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {530 fF, ties y to x at the crossover and
+slows the error amplifier's loop, whose tail
+set the settling error (0.47% at 350 fF, tt)} -290 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 100 2 1 {name=M1
 L=4
 W=14
