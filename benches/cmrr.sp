@@ -7,7 +7,7 @@
 
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 100n
-Xbias ibias vbn vbp vcm vdd 0 bias
+Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 
 Xdut inp inn out vbn vbp vdd 0 ota1
 Cload out 0 1p

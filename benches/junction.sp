@@ -15,7 +15,7 @@
 * charge over a period reads as an input offset of I T / Cs1 = 4 T dV(x1)/dt.
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 100n
-Xbias ibias vbn vbp vcm vdd 0 bias
+Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 
 Vmid mid 0 {vdd/2}
 Rmid mid vref 10k

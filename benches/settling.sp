@@ -24,7 +24,7 @@
 
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 100n
-Xbias ibias vbn vbp vcm vdd 0 bias
+Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 
 * input at 0.75 FS through 10 kOhm, DAC to vss, so the step is 0.22 VDD at x1
 Vinput input 0 {vdd/2*(1+input_fs)}

@@ -17,7 +17,7 @@ Rmid mid vref 10k
 Vinput input 0 {vdd/2}
 Rinput input vin 10k
 Ibias vdd ibias 100n
-Xbias ibias vbn vbp vcm vdd 0 bias
+Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 Vone on_1 0 {(2 - phase) * 2 * vdd}
 Vtwo on_2 0 {(phase - 1) * 2 * vdd}
 Vlogic logic_2 0 {(phase - 1) * vdd}
@@ -65,7 +65,7 @@ Rmid mid vref 10k
 Vinput input 0 {vdd/2}
 Rinput input vin 10k
 Ibias vdd ibias 100n
-Xbias ibias vbn vbp vcm vdd 0 bias
+Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 Vone on_1 0 {(2 - phase) * 2 * vdd}
 Vtwo on_2 0 {(phase - 1) * 2 * vdd}
 Vfloor off 0 0

@@ -1,9 +1,10 @@
 * modulator: second-order CIFF loop in the 0.5 V domain
 .subckt modulator vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit vdd vss
 
-Xbias ibias vbn vbp vcm vdd vss bias
+* vbnc is the clock generator's own bias line, so its delay cells' kicks stay off vbn
+Xbias ibias vbn vbp vcm vdd vss vbnc bias
 
-Xclock clk vbn bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
+Xclock clk vbnc bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
 + cmp_clk vdd vss clockgen
 
 Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
