@@ -166,13 +166,14 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - A settling tail of about 2 us left 1.2% at tt; vbn and vbp rippled by 24 mV and 36 mV, and vbp was still
        25 mV off at the start of the transfer.
      - Blocks settling
-     - vbn and vbp are held by 1 pF MIM capacitors, and ota1's Miller capacitor is 530 fF, which slows the
+     - vbn and vbp are held by 1 pF MIM capacitors, and ota1's capacitor Cm from x to y is 530 fF, which slows the
        error amplifier's loop. Step runs of the bench's deck found two slow tails of opposite sign, from the bias
        lines and from the mirror's loop, and a junction leak at ff_hot that the bench reads over 150 us (failure
-       note on the settling tail). The clock generator's delay cells still share vbn with the amplifiers.
-     - The settling bench. Not met on the schematic (signoff sim at 9b92539): 0.19%, 0.02% and 1.02% at tt,
-       ss_cold and ff_hot against 0.1%. Settling and the clock generator's own bias line stand in the pending
-       list.
+       note on the settling tail). The clock generator's delay cells take vbnc, a bias line of their own.
+     - The settling bench. Not met on the schematic (signoff sim at 480324f): 0.19%, 0.02% and 1.02% at tt,
+       ss_cold and ff_hot against 0.1%, and settling stands in the pending list. The clock generator's own line
+       was run in the dc bench at tt (0 FS) and ss_cold (+0.5 FS), signoff sim at 6908530, with every row of
+       those runs met.
    * - F6
      - At the fast process, 0.45 V and 70 C the non-overlap was 68 ns and the CMRR 25.4 dB; both phases sat
        near half of VDD together during the ramp; two crossings were not run.

@@ -1,7 +1,7 @@
 Settling: two slow tails in the first integrator's phase-2 step, and a leak in the bench's final level
 =====================================================================================================
 
-The settling bench misses 0.1% at every corner: with ota1's Miller capacitor at 350 fF it gave 0.47%, 0.17%
+The settling bench misses 0.1% at every corner: with ota1's capacitor Cm from x to y at 350 fF it gave 0.47%, 0.17%
 and 2.00% at tt, ss_cold and ff_hot (signoff sim on the schematic at bc19774).
 
 Cause. The bench's deck was rerun at each corner with x1 written out, and the same deck with large capacitors
@@ -20,11 +20,11 @@ added on the bias lines (all read from x1 against time, from the start of phase 
   because it takes its final level 150 us after the step.
 
 Attempts (settling bench on the schematic, signoff sim, figures at tt / ss_cold / ff_hot; attempts 2 and 3 ran
-on bc19774 with each change, and attempt 2 is commit 9b92539, whose own runs repeat 0.19% / 0.02% / 1.02%; attempt 4 ran
-the bench's deck of 9b92539 with ngspice in the same compatibility mode):
+on bc19774 with each change, and attempt 2 is commit 480324f, whose own runs repeat 0.19% / 0.02% / 1.02%;
+attempt 4 ran the bench's deck of 480324f with ngspice in the same compatibility mode):
 
 1. A slower error amplifier (M5 and M6 longer), on an earlier build: 4.8% to 6.3% at tt, worse, not kept.
-2. Miller capacitor 350 fF to 530 fF, which slows the error amplifier's loop: 0.19% / 0.02% / 1.02%, with the
+2. Cm from x to y, 350 fF to 530 fF, which slows the error amplifier's loop: 0.19% / 0.02% / 1.02%, with the
    phase margins and ota1's gain unchanged or higher (stability bench: first integrator 54.5 / 54.1 / 53.8 deg,
    gain 44.4 / 43.3 / 43.2 dB). Kept.
 3. The error amplifier's tail split 2 : 2 between its reference and first sides instead of 1 : 3: 0.08% /

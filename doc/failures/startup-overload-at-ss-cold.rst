@@ -13,8 +13,8 @@ upper rail (0.445 V with VDD at 0.45 V) in cycles 5 to 8, x2 follows to 0.44 V i
 down to 17 mV in cycle 24 before the loop recovers. The bias nodes move with that overload (vcm by 6 mV, vbp by
 5 mV and ota1's y by 13 mV in cycle 25), so the bias band is the last to settle, at cycle 26. This is a
 large-signal recovery of the second-order loop from a state far from its steady one, and how long it lasts
-depends on small changes of the start (178 us and 217 us above; 240 us at 9b92539, after ota1's Miller
-capacitor went from 350 fF to 530 fF).
+depends on small changes of the start (178 us and 217 us above; 240 us at 480324f, after ota1's
+capacitor Cm from x to y went from 350 fF to 530 fF).
 
 Fix, not made yet: hold both integrators reset, Cf1 and Cf2 shorted with the outputs at mid-rail, until the
 boosted lines and the bias are up, so the loop starts near its steady state. The same hold would keep both
