@@ -173,7 +173,10 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - The settling bench. Not met on the schematic (signoff sim at 480324f): 0.19%, 0.02% and 1.02% at tt,
        ss_cold and ff_hot against 0.1%, and settling stands in the pending list. The clock generator's own line
        was run in the dc bench at tt (0 FS) and ss_cold (+0.5 FS), signoff sim at 6908530, with every row of
-       those runs met.
+       those runs met. It did not calm vbn: over the last 20 cycles of the dc run at tt, 0 FS, vbn moves
+       15.5 mV peak to peak before it (37ee62e) and 16.3 mV with it (6908530), vbp 32.7 mV and 32.6 mV, and
+       vcm 71 mV in both. In the settling bench the transfer kicks vbp by -12 mV and vbn by -3 mV, and vbp is
+       still 0.54 mV off at the end of phase 2 at tt.
    * - F6
      - At the fast process, 0.45 V and 70 C the non-overlap was 68 ns and the CMRR 25.4 dB; both phases sat
        near half of VDD together during the ramp; two crossings were not run.
