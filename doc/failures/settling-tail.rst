@@ -33,7 +33,13 @@ attempt 4 ran the bench's deck of 480324f with ngspice in the same compatibility
    netlist): tt 0.058% / 0.019% / 0.028%, ss_cold 0.10% / 0.11% / 0.12%, ff_hot 0.66% / 0.54% / 0.40%. It
    moves the cancellation between the two tails rather than removing either, and makes ss_cold worse. Not
    kept.
+5. A four times stronger vbp diode (Mcopy 10 um and Mbp 40 um at the same current density, deck edits on the
+   netlist of 6908530), so the vbp diode carries four times the current and vbp recovers faster from the
+   transfer's kick: 0.42% / 0.82% / 0.19% (twice: 0.20% / 0.53% / 0.58%). With vbp fast, what is left at tt is
+   an overshoot of +0.42% at the end of phase 2 that decays with about 1.7 us, and at ss_cold +0.82%. Not kept,
+   but it shows the size of the tail that the vbp kick had been cancelling.
 
-Fix, not made yet: settle the mirror's own loop well inside the phase (its tail is the one left with the bias
-frozen), then size the bias decoupling against what remains; read the bench's final level before the leak
-builds up, with the measurement's own tests. The row stays in the pending list.
+Fix, not made yet: move the amplifier's own slow pole and zero pair, whose overshoot decays with about 1.7 us,
+well inside the phase (the mirror's loop is the first suspect, as its tail is the one left with the bias frozen),
+then speed up vbp against what remains, and read the bench's final level before the leak builds up, with the
+measurement's own tests. The row stays in the pending list.
