@@ -38,6 +38,10 @@ attempt 4 ran the bench's deck of 480324f with ngspice in the same compatibility
    transfer's kick: 0.42% / 0.82% / 0.19% (twice: 0.20% / 0.53% / 0.58%). With vbp fast, what is left at tt is
    an overshoot of +0.42% at the end of phase 2 that decays with about 1.7 us, and at ss_cold +0.82%. Not kept,
    but it shows the size of the tail that the vbp kick had been cancelling.
+6. A scan of Cm (13.1, 16, 19.6, 22 and 26 um square, about 350 fF to 1.35 pF) with the vbp diode as built and
+   four times stronger (deck edits on the netlist of 6908530). The error is not monotonic in either, at any
+   corner. The best pair, about 800 fF with the stronger diode, gives 0.023% / 0.085% / 0.44%, but it rests on
+   the same cancellation, so it was not kept.
 
 Fix, not made yet: move the amplifier's own slow pole and zero pair, whose overshoot decays with about 1.7 us,
 well inside the phase (the mirror's loop is the first suspect, as its tail is the one left with the bias frozen),
