@@ -5,7 +5,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl run sim test signoff pending check crossings clean
+.PHONY: all netlists rtl layout run sim test signoff pending check crossings clean
 
 all: netlists rtl
 
@@ -29,6 +29,21 @@ build/rtl/testctl.vvp: rtl/testctl.sv
 
 rtl: build/rtl/testctl.vvp
 
+# drawn blocks; LVS reads the netlist without the wire estimates, which are not drawn
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ota1.gds build/netlist/ota1_lvs.spice
+
+# Magic exits 0 after a script error, so only a fresh GDS counts.
+build/layout/ota1.gds: layout/ota1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
+	@test -s $@ || { tail -20 build/layout/ota1.log; echo "no layout from layout/ota1.tcl"; exit 1; }
+
+build/netlist/ota1_lvs.spice: build/netlist/ota1.spice
+	grep -v "^Cwire_" $< > $@
+
 # the whole modulator at typical
 run: netlists
 	signoff sim $(CONFIG) dc --corner tt
@@ -41,7 +56,7 @@ sim: netlists rtl
 test: netlists rtl
 	tclsh tests/run.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
