@@ -344,7 +344,7 @@ proc mim {name size x y top bottom} {
     return [list [expr {$x1 / 200.0}] [array get ends]]
 }
 lassign [mim Cm 16 $capX $capY x y] capRight cmEnds
-lassign [mim Cc 10.8 [expr {$capRight + 4.0}] $capY out first] capRight ccEnds
+lassign [mim Cc 14 [expr {$capRight + 4.0}] $capY out first] capRight ccEnds
 
 # channel tracks, rails, strap resistors
 set left -7.0
