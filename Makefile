@@ -5,7 +5,7 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl layout run sim test signoff pending check crossings clean
+.PHONY: all netlists rtl layout picture run sim test signoff pending check crossings clean
 
 all: netlists rtl
 
@@ -40,6 +40,12 @@ build/layout/ota1.gds: layout/ota1.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
 	@test -s $@ || { tail -20 build/layout/ota1.log; echo "no layout from layout/ota1.tcl"; exit 1; }
+
+# the layout picture in doc, from the drawn cell
+picture: build/layout/ota1.gds
+	@rm -f doc/ota1-layout.png
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null > build/layout/picture.log 2>&1
+	@test -s doc/ota1-layout.png || { tail -20 build/layout/picture.log; echo "no picture from layout/picture.tcl"; exit 1; }
 
 build/netlist/ota1_lvs.spice: build/netlist/ota1.spice
 	grep -v "^Cwire_" $< > $@

@@ -361,9 +361,9 @@ T {9 units, deep n-well, L=1.5
 for gain. nf=2 with vss on
 the shared diffusion} 320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -100 1 0 {name=Cc W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {Miller, 400 fF: at 240 fF the body
-wells on first took the extracted
-phase margin to 42 deg} 190 -70 0 0 0.2 0.2 {}
+T {Miller, 400 fF: at 240 fF the
+extracted layout gave the first
+integrator 42 deg at ff_hot} 190 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -300 0 0 {name=M3r
 L=0.5
 W=7.5
