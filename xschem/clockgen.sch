@@ -48,8 +48,7 @@ N 780 -280 820 -280 {lab=p1}
 N 820 -280 820 -150 {lab=p1}
 N 820 -150 1400 -150 {lab=p1}
 N 340 80 300 80 {lab=p1e_bst_gate}
-N 460 60 520 60 {lab=p1_guard}
-N 600 60 640 60 {lab=p1_clear}
+N 460 60 640 60 {lab=p1_clear}
 N -60 255 -120 255 {lab=p1_bst_gate}
 N -60 285 -120 285 {lab=p1_clear}
 N -60 315 -120 315 {lab=p1e_bst_gate}
@@ -70,8 +69,7 @@ N 780 320 820 320 {lab=p2}
 N 820 320 820 450 {lab=p2}
 N 820 450 1400 450 {lab=p2}
 N 340 680 300 680 {lab=p2e_bst_gate}
-N 460 660 520 660 {lab=p2_guard}
-N 600 660 640 660 {lab=p2_clear}
+N 460 660 640 660 {lab=p2_clear}
 N -520 860 -380 860 {lab=test_en}
 N -300 860 -240 860 {lab=test_en_b}
 N -240 860 640 860 {lab=test_en_b}
@@ -141,7 +139,6 @@ C {lab_wire.sym} 340 -300 0 0 {name=l6 lab=p1e}
 C {lab_pin.sym} 300 -140 0 0 {name=l7 lab=p1e_bst_gate}
 C {lab_wire.sym} 620 -280 0 0 {name=l8 lab=p1_b}
 C {lab_pin.sym} 300 80 0 0 {name=l9 lab=p1e_bst_gate}
-C {lab_wire.sym} 470 60 0 0 {name=l10 lab=p1_guard}
 C {lab_pin.sym} 640 60 0 1 {name=l11 lab=p1_clear}
 C {lab_pin.sym} -120 255 0 0 {name=l13 lab=p1_bst_gate}
 C {lab_pin.sym} -120 285 0 0 {name=l14 lab=p1_clear}
@@ -151,7 +148,6 @@ C {lab_wire.sym} 340 300 0 0 {name=l17 lab=p2e}
 C {lab_pin.sym} 300 460 0 0 {name=l18 lab=p2e_bst_gate}
 C {lab_wire.sym} 620 320 0 0 {name=l19 lab=p2_b}
 C {lab_pin.sym} 300 680 0 0 {name=l20 lab=p2e_bst_gate}
-C {lab_wire.sym} 470 660 0 0 {name=l21 lab=p2_guard}
 C {lab_pin.sym} 640 660 0 1 {name=l22 lab=p2_clear}
 C {lab_wire.sym} -200 860 0 0 {name=l23 lab=test_en_b}
 C {lab_wire.sym} 0 1040 0 0 {name=l24 lab=test_en_buf}
@@ -201,15 +197,12 @@ C {lab_pin.sym} 560 -230 0 0 {name=l62 lab=vss}
 C {inverter.sym} 740 -280 0 0 {name=xp1 wn=6 wp=2 lp=0.42}
 C {lab_pin.sym} 740 -320 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 740 -240 0 0 {name=l64 lab=vss}
-C {starved.sym} 400 60 0 0 {name=xp1_guard cap=7 copy_l=4}
+C {guard.sym} 400 60 0 0 {name=xp1_guard cap=5.5 copy_l=4}
 C {lab_pin.sym} 400 0 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 380 120 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 420 120 0 1 {name=l67 lab=vss}
-T {non-overlap; the L=4 copy gives 30% more current
-at ss_cold than at ff_hot, which offsets the slow sense there} 340 150 0 0 0.2 0.2 {}
-C {inverter.sym} 560 60 0 0 {name=xp1_clear wn=2 wp=2 lp=0.42}
-C {lab_pin.sym} 560 20 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} 560 100 0 0 {name=l69 lab=vss}
+T {non-overlap: 5.5 um ramp cap at the L=4 copy,
+about 140 ns to 420 ns over the corners} 340 150 0 0 0.2 0.2 {}
 C {nand4.sym} 0 300 0 0 {name=xp2e_b}
 C {lab_pin.sym} 0 220 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 0 380 0 0 {name=l71 lab=vss}
@@ -228,15 +221,12 @@ C {lab_pin.sym} 560 370 0 0 {name=l78 lab=vss}
 C {inverter.sym} 740 320 0 0 {name=xp2 wn=6 wp=2 lp=0.42}
 C {lab_pin.sym} 740 280 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 740 360 0 0 {name=l80 lab=vss}
-C {starved.sym} 400 660 0 0 {name=xp2_guard cap=7 copy_l=4}
+C {guard.sym} 400 660 0 0 {name=xp2_guard cap=5.5 copy_l=4}
 C {lab_pin.sym} 400 600 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 380 720 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 420 720 0 1 {name=l83 lab=vss}
-T {non-overlap; the L=4 copy gives 30% more current
-at ss_cold than at ff_hot, which offsets the slow sense there} 340 750 0 0 0.2 0.2 {}
-C {inverter.sym} 560 660 0 0 {name=xp2_clear wn=2 wp=2 lp=0.42}
-C {lab_pin.sym} 560 620 0 0 {name=l84 lab=vdd}
-C {lab_pin.sym} 560 700 0 0 {name=l85 lab=vss}
+T {non-overlap: 5.5 um ramp cap at the L=4 copy,
+about 140 ns to 420 ns over the corners} 340 750 0 0 0.2 0.2 {}
 C {inverter.sym} -340 860 0 0 {name=xtest_en_b wn=2 wp=1 lp=0.42}
 C {lab_pin.sym} -340 820 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} -340 900 0 0 {name=l87 lab=vss}
