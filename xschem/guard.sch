@@ -89,7 +89,7 @@ T {gate at 2 VDD; below the copy,
 so its kick stays off the ramp} 40 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 40 0 0 {name=Mfeedback
 L=0.5
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,8 +103,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 40 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 280 40 0 0 {name=l7 lab=out}
-T {minimum size: pulls the ramp
-through the trip point once out
+T {as wide as the switch: snaps the
+ramp through the trip point once out
 rises, and lets go with the switch} 340 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 140 20 0 0 {name=C1 W=cap L=cap MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {cap x cap um sets the delay} 160 10 0 0 0.2 0.2 {}
