@@ -8,10 +8,9 @@
 Vclockgen vdd 0 PWL(0 0 {ramp} {vdd})
 Vbench vdd_bench 0 PWL(0 0 {ramp} {vdd})
 
-* vbn from the reference diode and a 100 nA bench current
-Ibias vdd_bench vbn 100n
-Xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+* vbnc from the bias block and a 100 nA bench current, as in the modulator
+Ibias vdd_bench ibias 100n
+Xbias ibias vbn vbp vcm vdd_bench 0 vbnc bias
 
 * 128 kHz clock with 20 ns edges, first rising edge half a period after the ramp
 Vclock clk_source 0 PULSE(0 {vdd} {ramp+period/2} 20n 20n {period/2-20n} {period})
@@ -22,7 +21,7 @@ Rclock clk_source clk 1k
 Vbit bit 0 PULSE(0 {vdd} {ramp+3*period/4} 20n 20n {period-20n} {2*period})
 Vtest test_en 0 PWL(0 0 {ramp+(cycles-3.25)*period} 0 {ramp+(cycles-3.25)*period+20n} {vdd})
 
-Xdut clk vbn bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst cmp_clk
+Xdut clk vbnc bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst cmp_clk
 + vdd 0 clockgen
 
 * switch loads, channels at ground for the largest gate charge

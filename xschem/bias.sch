@@ -220,23 +220,22 @@ the gate kicks of every copy} -110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -230 0 0 {name=Cbp W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {1 pF to vdd: holds vbp
 through the gate kicks} 330 -300 0 0 0.2 0.2 {}
-N 780 -260 1600 -260 {lab=vdd}
 N 1120 100 1700 100 {lab=vss}
-N 1500 -200 1560 -200 {lab=vbp}
-N 1600 -230 1600 -260 {lab=vdd}
-N 1600 -170 1600 -100 {lab=vbnc}
-N 1600 -100 1600 -30 {lab=vbnc}
-N 1520 -100 1600 -100 {lab=vbnc}
-N 1520 -100 1520 0 {lab=vbnc}
-N 1520 0 1560 0 {lab=vbnc}
-N 1600 30 1600 100 {lab=vss}
+N 1600 -200 1600 -160 {lab=vbn}
 N 1600 -100 1700 -100 {lab=vbnc}
 N 1700 -100 1700 -80 {lab=vbnc}
 N 1700 -20 1700 100 {lab=vss}
 N 1700 -100 1800 -100 {lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -200 0 0 {name=Mcl
-L=0.5
-W=10
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -50 0 0 {name=Cbnc W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1 pF: takes the clock
+generator's delay-cell kicks} 1720 10 0 0 0.2 0.2 {}
+C {iopin.sym} 1800 -100 0 0 {name=p7 lab=vbnc}
+T {vbnc is the clock generator's own bias line. Mlink ties it to vbn at DC, so its copies see the
+reference diode itself, and with Cbnc it filters the kicks of the delay cells' rail-to-rail edges
+before they reach the amplifiers' vbn.} 1400 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -130 0 0 {name=Mlink
+L=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -248,31 +247,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1600 -200 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 1500 -200 0 0 {name=l15 lab=vbp}
-T {copy of Mbp, 50 nA
-into the clock line's diode} 1640 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 0 0 0 {name=Mbnc
-L=1
-W=2.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 0 0 1 {name=l16 lab=vss}
-T {half of Mbn at half its current,
-so vbnc sits at vbn} 1400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -50 0 0 {name=Cbnc W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {1 pF: takes the clock
-generator's delay-cell kicks} 1720 10 0 0 0.2 0.2 {}
-C {iopin.sym} 1800 -100 0 0 {name=p7 lab=vbnc}
-T {vbnc is the clock generator's own bias line: its starved delay cells switch
-rail to rail at every edge, and their kicks now land on vbnc, not on the
-amplifiers' vbn} 1400 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 -200 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 1560 -130 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 1600 -130 0 1 {name=l16 lab=vdd}
+T {gate at vss, so it conducts in weak inversion
+and carries no DC current; L=4 filters the kicks
+to a third of what L=1 let through at ff_hot} 1640 -200 0 0 0.2 0.2 {}
