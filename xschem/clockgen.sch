@@ -201,8 +201,9 @@ C {guard.sym} 400 60 0 0 {name=xp1_guard cap=5.5 copy_l=4}
 C {lab_pin.sym} 400 0 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 380 120 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 420 120 0 1 {name=l67 lab=vss}
-T {non-overlap: 5.5 um ramp cap at the L=4 copy,
-about 140 ns to 420 ns over the corners} 340 150 0 0 0.2 0.2 {}
+T {non-overlap: 5.5 um ramp cap; the L=4 copy gives
+more current at ss_cold than at ff_hot, which
+offsets the slow logic there} 340 150 0 0 0.2 0.2 {}
 C {nand4.sym} 0 300 0 0 {name=xp2e_b}
 C {lab_pin.sym} 0 220 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 0 380 0 0 {name=l71 lab=vss}
@@ -225,8 +226,9 @@ C {guard.sym} 400 660 0 0 {name=xp2_guard cap=5.5 copy_l=4}
 C {lab_pin.sym} 400 600 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 380 720 0 0 {name=l82 lab=vbn}
 C {lab_pin.sym} 420 720 0 1 {name=l83 lab=vss}
-T {non-overlap: 5.5 um ramp cap at the L=4 copy,
-about 140 ns to 420 ns over the corners} 340 750 0 0 0.2 0.2 {}
+T {non-overlap: 5.5 um ramp cap; the L=4 copy gives
+more current at ss_cold than at ff_hot, which
+offsets the slow logic there} 340 750 0 0 0.2 0.2 {}
 C {inverter.sym} -340 860 0 0 {name=xtest_en_b wn=2 wp=1 lp=0.42}
 C {lab_pin.sym} -340 820 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} -340 900 0 0 {name=l87 lab=vss}
