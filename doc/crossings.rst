@@ -97,14 +97,79 @@ testmode and trim benches were not run at these corners. Misses are in bold.
      - 0.002
      - 0.004
 
-Three misses stand in ``signoff/pending``, none analysed yet:
+Three misses stood in ``signoff/pending`` after that run. The first two, a short non-overlap at ff_hot_low and a
+long one at ss_cold_high, are met since the clock generator's guard was redrawn and vbnc was tied to vbn (the
+section below). The third remains:
 
-- At the fast process and the low supply the non-overlap runs short (73 ns). The starved delay cells take their
-  current from vbn, the amplifiers' bias line; no run has yet tested whether that is the cause.
-- At the slow process, 0 C and the high supply the longest gap is 519 ns against 500 ns. Together with the first
-  miss, the gap spreads beyond the 100 ns to 500 ns window across supply as well as process.
 - During the supply ramp at the fast process both phases' lines sit near half of VDD together, for 1.2 us at
   0.45 V and 150 ns at 0.55 V with slow passives, before the clock starts.
 
 ota1's CMRR at the fast process and the low supply was 25.4 dB before the mirror gates moved to the replica line;
 it is now 38.2 dB, and the comparator's 297 ns at ss_cold_rc_low is within its 300 ns, with 3 ns to spare.
+
+Clock generator after the guard change
+--------------------------------------
+
+The non-overlap guard now discharges its ramp through a copy of the vbn diode that sits on the ramp, and its sense
+inverter drives the NAND4 input directly (xschem/guard.sch). vbnc follows vbn through a long PMOS instead of a
+PMOS copy into a diode of its own, and the clockgen bench takes vbnc from the bias block as the modulator does. The
+figures below come from ``signoff sim`` of the clockgen bench on the schematic netlists of commit f6032bc, once at
+each corner. The failure note on non-overlap tracking has the analysis and the attempts that failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Non-overlap, ns (100 to 500)
+     - Early gap, ns (20 or more)
+     - Boost ratio, VDD (2 or more)
+     - Boost peak, V (1.8 or less)
+     - Rails settled, us (200 or less)
+   * - tt
+     - 245 to 309
+     - 147
+     - 2.49
+     - 1.44
+     - 21.7
+   * - ss_cold
+     - 302 to 431
+     - 509
+     - 2.59
+     - 1.32
+     - 33.4
+   * - ff_hot
+     - 173 to 248
+     - 72
+     - 2.18
+     - 1.49
+     - 21.7
+   * - ff_hot_low
+     - 146 to 183
+     - 84
+     - 2.20
+     - 1.22
+     - 21.7
+   * - ss_cold_rc_low
+     - 230 to 364
+     - 485
+     - 2.51
+     - 1.28
+     - 29.5
+   * - ff_hot_rc_high
+     - 214 to 285
+     - 95
+     - 2.36
+     - 1.52
+     - 21.7
+   * - ss_cold_high
+     - 299 to 420
+     - 229
+     - 2.57
+     - 1.59
+     - 21.7
+   * - ff_cold
+     - 185 to 273
+     - 112
+     - 2.44
+     - 1.53
+     - 21.7

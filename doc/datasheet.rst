@@ -30,8 +30,8 @@ the gate of a one-finger replica diode whose body is the error amplifier's balan
 level at every corner and the amplifier's systematic offset stays within a few millivolts. A Miller-compensated
 body-driven inverter is the second stage. The second amplifier, ota2, is ota1 at half the width, current and Miller
 capacitor, with its mirror's gates still on vbp. Every device is gate-biased from the 100 nA input, and vbn and vbp are held by 1 pF MIM capacitors.
-The clock generator's starved delay cells take vbnc, a bias line of their own (a copy of the vbp mirror into a
-half-size diode on 1 pF), so the kicks of their rail-to-rail edges stay off the amplifiers' vbn.
+The clock generator's starved delay cells take vbnc, a bias line of their own that follows vbn through a long PMOS
+and sits on 1 pF, so the kicks of their rail-to-rail edges are filtered before they reach the amplifiers' vbn.
 
 Both integrators have a gain of 1/4 a cycle (Cs1 312 units against Cf1 1248, Cs2 76 against Cf2 302, all of one
 1 x 1 um MIM unit), and the adder's branches are 9, 72 and 144 units against a 225-unit reference side. With these
