@@ -169,21 +169,28 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - vbn and vbp are held by 1 pF MIM capacitors, and ota1's capacitor Cm from x to y is 530 fF, which slows the
        error amplifier's loop. Step runs of the bench's deck found two slow tails of opposite sign, from the bias
        lines and from the mirror's loop, and a junction leak at ff_hot that the bench reads over 150 us (failure
-       note on the settling tail). The clock generator's delay cells take vbnc, a bias line of their own.
-     - The settling bench. Not met on the schematic (signoff sim at 480324f): 0.19%, 0.02% and 1.02% at tt,
-       ss_cold and ff_hot against 0.1%, and settling stands in the pending list. The clock generator's own line
-       was run in the dc bench at tt (0 FS) and ss_cold (+0.5 FS), signoff sim at 6908530, with every row of
-       those runs met. It did not calm vbn: over the last 20 cycles of the dc run at tt, 0 FS, vbn moves
-       15.5 mV peak to peak before it (37ee62e) and 16.3 mV with it (6908530), vbp 32.7 mV and 32.6 mV, and
-       vcm 71 mV in both. In the settling bench the transfer kicks vbp by -12 mV and vbn by -3 mV, and vbp is
-       still 0.54 mV off at the end of phase 2 at tt.
+       note on the settling tail). The clock generator's delay cells take vbnc, a line of their own that follows vbn
+       through a long PMOS link onto 1 pF.
+     - The settling bench. Not met on the schematic (signoff sim at 5804a58, with the Miller capacitor at
+       400 fF): 0.37%, 0.98% and 0.09% at tt, ss_cold and ff_hot against 0.1% (0.19%, 0.02% and 1.02% with
+       240 fF at 480324f), and settling stands in the pending list. A first own line for the clock
+       generator, a PMOS copy of vbp into its own diode, was run in the dc bench at tt (0 FS) and ss_cold
+       (+0.5 FS), signoff sim at 6908530, with every row met, but it did not calm vbn: over the last 20 cycles at
+       tt, 0 FS, vbn moved 15.5 mV peak to peak before it (37ee62e) and 16.3 mV with it, vbp 32.7 mV and
+       32.6 mV, and vcm 71 mV in both. That copy also sat in triode at ss, 0.45 V, so the line now follows vbn
+       through the link (failure note on the non-overlap tracking). In the settling bench the transfer kicks vbp
+       by -12 mV and vbn by -3 mV, and vbp is still 0.54 mV off at the end of phase 2 at tt.
    * - F6
      - At the fast process, 0.45 V and 70 C the non-overlap was 68 ns and the CMRR 25.4 dB; both phases sat
        near half of VDD together during the ramp; two crossings were not run.
      - Blocks the crossings
-     - ``make crossings`` now runs all five crossings. The non-overlap delay does not yet track the supply, and
-       the phases are not yet held off until the boosted rail and the bias are up.
-     - The crossings page records each bench at each crossing; the misses stand in the pending list.
+     - ``make crossings`` now runs all five crossings. Each non-overlap guard is a cell of its own whose ramp
+       starts from a clean edge and whose sense inverter drives the NAND4 directly, on vbnc from the bias block,
+       so the gap now spans 146 ns to 431 ns over the three corners and five crossings (clockgen bench at
+       f6032bc, failure note on the non-overlap tracking). The phases are not yet held off until the boosted
+       rail and the bias are up.
+     - The crossings page records each bench at each crossing; the start-up overlap stands in the pending
+       list.
    * - F7
      - ota1 was written from a device list as 183 symbols and 140 labels with no wire.
      - Schematics unreadable

@@ -43,6 +43,10 @@ attempt 4 ran the bench's deck of 480324f with ngspice in the same compatibility
    corner. The best pair, about 800 fF with the stronger diode, gives 0.023% / 0.085% / 0.44%, but it rests on
    the same cancellation, so it was not kept.
 
+Later, ota1's Miller capacitor Cc went from 240 fF to 400 fF for the phase margin of its extracted layout
+(failure note on it), and the bench gives 0.37% / 0.98% / 0.09% (signoff sim at 5804a58). The tails move again,
+the same way as in the scans above.
+
 Fix, not made yet: move the amplifier's own slow pole and zero pair, whose overshoot decays with about 1.7 us,
 well inside the phase (the mirror's loop is the first suspect, as its tail is the one left with the bias frozen),
 then speed up vbp against what remains, and read the bench's final level before the leak builds up, with the
