@@ -83,6 +83,25 @@ Pins
      - 1.8 V
      - The same signals shifted to the tester supply
 
+Layout
+------
+
+ota1 is drawn by layout/ota1.tcl, a Magic Tcl script that places the kit's device generators and wires them
+(``make layout``). The PMOS row sits under the vdd rail and the NMOS row over the vss rail, with one metal-2 track
+per net in the channel between them and both MIM capacitors to the right. The input pair is common-centroid
+(A B B A) in one deep n-well, each body in a p-well of its own, with dummies at the ends. The mirror's fingers run
+x, first, first, x, and the error amplifier's eight units run A F A R F A F A, each in its own n-well. The cell is
+8270 um^2. ``signoff run signoff/ota1.toml`` passes DRC (Magic and KLayout), LVS against the schematic without its
+wire estimates, and the CMRR rows on the extracted netlist (capacitance only), with ota1's bias built from kit
+devices in the bench.
+
+.. image:: ota1-layout.png
+
+The extraction puts about 190 fF on first, 86 fF on x and 66 fF on y, far above the schematic's wire estimates,
+mostly from the body wells. The Miller capacitor is sized for that load. The modulator's configuration still
+simulates ota1's schematic, because its assemblies are listed cells and a listed parent hides its child's layout.
+integrator1 is not drawn yet. The picture is written by ``make picture`` (layout/picture.tcl).
+
 Characteristics
 ---------------
 
