@@ -92,7 +92,7 @@ make check    # the tests: netlists, own tests, signoff on every configuration, 
 ```
 
 `.ci/run` installs the Debian packages that these use and calls `make check`. The machine image supplies
-ngspice, xschem, Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
+ngspice, xschem, Magic, Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
 
 blendsm needs the `signoff` tool, which judges the benches against the specification's limits at every corner.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
