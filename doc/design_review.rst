@@ -160,8 +160,9 @@ stands in the whole run at the commit that last edited this table (schematic fig
        come from the counted cycles. A record that never starts gives no figure and fails.
      - The dc bench at every corner, with the measurement's tests. On the schematic (signoff sim at 214e39a)
        the latest start-up was 178 us at ss_cold, +0.5 FS. With the wiring estimates (signoff sim at bc19774)
-       it is 217 us there, from a loop overload after power-up (see the failure note on it), and the row stands
-       in the pending list.
+       it was 217 us there, from a loop overload after power-up (see the failure note on it). After the clock
+       generator's tracking guard (77b97cb) the miss moved to tt at +0.5 FS, 256 us, and the row stands in the
+       pending list.
    * - F5
      - A settling tail of about 2 us left 1.2% at tt; vbn and vbp rippled by 24 mV and 36 mV, and vbp was still
        25 mV off at the start of the transfer.

@@ -16,6 +16,10 @@ large-signal recovery of the second-order loop from a state far from its steady 
 depends on small changes of the start (178 us and 217 us above; 240 us at 480324f, after ota1's
 capacitor Cm from x to y went from 350 fF to 530 fF).
 
+After the clock generator's tracking guard (77b97cb) ss_cold at +0.5 FS starts up in 178 us, and tt at +0.5 FS
+misses instead, at 256 us, while the other points take 69 us to 186 us (signoff sim dc on the schematic). The
+miss moves between corners with the start, as above.
+
 Fix, not made yet: hold both integrators reset, Cf1 and Cf2 shorted with the outputs at mid-rail, until the
 boosted lines and the bias are up, so the loop starts near its steady state. The same hold would keep both
 phases off during the ramp (the overlap found at the fast crossings). The row stays in the pending list.
