@@ -6,11 +6,10 @@ rail. It samples a single-ended input at 128 kHz and puts out a bit stream whose
 scale is ±VDD/2 about mid-rail and follows the supply. A test mode shorts the input to vref inside the chip, and a
 1.8 V controller counts ones over 256 cycles, from which the trim procedure picks the offset code in one pass.
 
-Every figure here is from transistor-level runs of the schematic netlists (xschem leaves and hand-written SPICE
-assemblies, with estimated wire loads); nothing is extracted yet. Each figure names its bench; the whole-run
-figures come from one whole ``signoff run signoff/blendsm.toml`` in a fresh clone of commit 113155e, the last change to
-any circuit, bench or measurement before this page was written, and the dc numbers are counts of 256 after 32
-settling cycles.
+Every figure here is from transistor-level runs. The modulator's figures come from the schematic netlists (xschem
+leaves and hand-written SPICE assemblies, with estimated wire loads), and the rows of ota1's own configuration from
+its extracted layout. Each figure names its bench, and the whole-run figures come from one whole ``.ci/run`` in a
+fresh clone of commit 86382cf. The dc numbers are counts of 256 after 32 settling cycles.
 
 Operation
 ---------
@@ -23,15 +22,16 @@ switches are NMOS with gates boosted to 2.2 VDD to 2.6 VDD. The comparator start
 boosted early phase 1 itself, so the top plates are open before its kickback arrives.
 
 The first amplifier, ota1, is a two-stage OTA built for the 0.5 V rail. Its input pair is a body-driven, tail-less
-NMOS pair in deep n-well, and its load is an enhanced body-driven current mirror: a body-input PMOS error
-amplifier holds the diode side's drain x at the output side's level by driving the mirror's bodies y, which matches
-the two mirror devices and raises the CMRR by the error amplifier's gain. The mirror's gates sit on their own line,
-the gate of a one-finger replica diode whose body is the error amplifier's balance level, so y stays near that
-level at every corner and the amplifier's systematic offset stays within a few millivolts. A Miller-compensated
-body-driven inverter is the second stage. The second amplifier, ota2, is ota1 at half the width, current and Miller
-capacitor, with its mirror's gates still on vbp. Every device is gate-biased from the 100 nA input, and vbn and vbp are held by 1 pF MIM capacitors.
-The clock generator's starved delay cells take vbnc, a bias line of their own that follows vbn through a long PMOS
-and sits on 1 pF, so the kicks of their rail-to-rail edges are filtered before they reach the amplifiers' vbn.
+NMOS pair in deep n-well, and its load is an enhanced body-driven current mirror: a body-input PMOS error amplifier
+holds the diode side's drain x at the output side's level by driving the mirror's bodies y, which matches the two
+mirror devices and raises the CMRR by the error amplifier's gain. The mirror's gates sit on their own line, the
+gate of a one-finger replica diode whose body is the error amplifier's balance level, so y stays near that level at
+every corner and the amplifier's systematic offset stays within a few millivolts. A Miller-compensated body-driven
+inverter is the second stage. The second amplifier, ota2, is ota1 at half the width and current, with a 120 fF
+Miller capacitor against ota1's 400 fF and its mirror's gates still on vbp. Every device is gate-biased from the
+100 nA input, and vbn and vbp are held by 1 pF MIM capacitors. The clock generator's starved delay cells take vbnc,
+a bias line of their own that follows vbn through a long PMOS and sits on 1 pF, so the kicks of their rail-to-rail
+edges are filtered before they reach the amplifiers' vbn.
 
 Both integrators have a gain of 1/4 a cycle (Cs1 312 units against Cf1 1248, Cs2 76 against Cf2 302, all of one
 1 x 1 um MIM unit), and the adder's branches are 9, 72 and 144 units against a 225-unit reference side. With these
@@ -116,117 +116,165 @@ Characteristics
      - Bench
    * - Ones density error at -0.5, 0, +0.5 FS, % of FS
      - 2
-     - 0.78, 1.56, 0.78
-     - 0.78, 0, 0.78
+     - 0.78, 0, 1.56
      - 0.78, 0.78, 0.78
+     - 1.56, 1.56, 1.56
      - dc
    * - Ones density error at -0.75, -0.25, +0.25, +0.75 FS, % of FS
      - 2
-     - 0.78, 1.56, 1.56, 1.56
+     - 0, 0, 0.78, 1.56
      -
      -
      - dc
    * - Least settled distance of x1 and x2 from a rail at -0.5, 0, +0.5 FS, mV
      - 50 (at least)
-     - 156, 151, 138
-     - 80, 92, 82
-     - 152, 159, 194
+     - 138, 141, 102
+     - 89, 94, 64
+     - 143, 150, 159
      - dc
    * - The same at -0.75, -0.25, +0.25, +0.75 FS, mV
      - 50 (at least)
-     - 169, 154, 152, 171
+     - 156, 146, 140, 82
      -
      -
      - dc
    * - Power, uW
      - 5
-     - 2.33
+     - 2.45
      -
      -
      - dc
-   * - Start-up (states inside 10% to 90% of VDD) at -0.5, 0, +0.5 FS, us
+   * - Highest boosted line in the whole modulator, V
+     - 1.8
+     - 1.50
+     - 1.38
+     - 1.48
+     - dc
+   * - Least time from the plates opening to the comparator clock, ns
+     -
+     - 3.1
+     - 43.7
+     - 1.0
+     - dc
+   * - Start-up at -0.5, 0, +0.5 FS, us
      - 200
-     - 14, 69, 53
-     - 108, 76, 201 (misses at +0.5)
-     - 14, 14, 14
+     - 100, 123, 256 (misses at +0.5)
+     - 186, 131, 178
+     - 84, 69, 162
      - dc
-   * - Run time of a 288-cycle dc run, one core, s
+   * - Run time of a 288-cycle dc run, up to 16 runs on 8 cores, s
      - 120
-     - 649 to 739 (misses)
-     - 489 to 521 (misses)
-     - 689 to 713 (misses)
+     - 575 to 1101 (misses)
+     - 454 to 483 (misses)
+     - 571 to 914 (misses)
      - dc
    * - Test-mode count against normal-mode count, counts
      - 2
-     - 0 (127 and 127)
+     - 0
      -
      -
      - testmode
    * - Offset after trim, 8 samples, % of FS
      - 4
-     - 0.17 to 0.74
+     - 0.13 to 0.94
      -
      -
      - trim
    * - Offset before trim, 8 samples, % of FS
      - 20 (stretch)
-     - 0.97 to 8.17
+     - 4.15 to 14.68
      -
      -
      - trim
    * - Phase margin, first integrator, deg
      - 45
-     - 55.0
-     - 53.5
-     - 63.5
+     - 59.4
+     - 59.4
+     - 58.1
      - stability
    * - Phase margin, second integrator, deg
      - 45
-     - 60.5
-     - 58.9
-     - 75.5
+     - 62.2
+     - 60.6
+     - 77.7
      - stability
    * - Phase margin, error-amplifier loops, deg
      - 45
-     - 55.1
-     - 54.4
-     - 59.5
+     - 63.5
+     - 67.6
+     - 60.8
      - stability
-   * - DC CMRR of ota1, dB
+   * - ota1 DC gain, dB
+     - 40
+     - 44.4
+     - 43.3
+     - 43.2
+     - stability
+   * - DC CMRR of ota1, schematic, dB
      - 30
-     - 31.6
-     - 32.3
-     - 31.8
+     - 53.1
+     - 41.2
+     - 39.7
      - cmrr
-   * - ota1 DC gain, dB (plan: 40)
+   * - DC CMRR of ota1, schematic, 8 mismatch samples, dB
+     - 30 (stretch)
+     - 31.8 to 56.2
      -
-     - 25.7
-     - 25.2
-     - 21.4
-     - stability
+     -
+     - cmrr
+   * - DC CMRR of ota1, extracted layout, dB
+     - 30
+     - 51.6
+     - 43.9
+     - 35.1
+     - ota1's cmrr
+   * - DC CMRR of ota1, extracted layout, 8 mismatch samples, dB
+     - 30 (stretch)
+     - 33.4 to 71.8
+     -
+     -
+     - ota1's cmrr
    * - First integrator settling in phase 2, %
      - 0.1
-     - 1.22
-     - 1.05
-     - 0.22
+     - 0.36 (misses)
+     - 0.98 (misses)
+     - 0.05
      - settling
    * - Junction offset at the summing node, mV
      - 0.5
-     - 0.006
+     - 0.005
      - 0.002
-     - 0.46
+     - 0.17
      - junction
    * - Non-overlap of the boosted phases, ns
      - 100 to 500
-     - 226 to 274
-     - 417 to 452
-     - 110 to 144
+     - 245 to 309
+     - 302 to 431
+     - 173 to 248
+     - clockgen
+   * - Early phase off before its late phase, ns
+     - 20 (at least)
+     - 147
+     - 509
+     - 72
      - clockgen
    * - Boosted line after charge sharing, VDD
      - 2
-     - 2.56
-     - 2.65
-     - 2.22
+     - 2.49
+     - 2.59
+     - 2.18
+     - clockgen
+   * - Boosted lines settled after the supply ramp, us
+     - 200
+     - 21.7
+     - 33.4
+     - 21.7
+     - clockgen
+   * - Highest boosted line on the clockgen bench, V
+     - 1.8
+     - 1.44
+     - 1.32
+     - 1.49
      - clockgen
    * - Comparator decision on 1 mV, ns
      - 300
@@ -237,8 +285,14 @@ Characteristics
    * - Ron C of the vdd-side DAC switch, ns
      - 100
      - 5.4
-     - 68.7
+     - 68.4
      - 2.3
+     - switch
+   * - Boosted gate of that switch after charge sharing, VDD
+     - 2
+     - 2.68
+     - 2.80
+     - 2.37
      - switch
    * - Level shifter delay, rise / fall, ns
      - 1000
@@ -246,11 +300,11 @@ Characteristics
      - 135 / 174
      - 15 / 5
      - levelshift
-   * - Level shifter idle current from vdd_test, nA
+   * - Level shifter idle current from vdd_test, input high / low, nA
      - 20
-     - 0.14
-     - 0.11
-     - 3.0
+     - 0.14 / 0.02
+     - 0.11 / 0.02
+     - 3.0 / 0.08
      - levelshift
    * - Trim charge error over codes 0, 31, 32, 33, 63, trim LSB
      - 0.25
@@ -262,12 +316,15 @@ Characteristics
 Known limits
 ------------
 
-The amplifiers reach about 26 dB of DC gain (36 dB in ota2 at tt and ss_cold, about 21 dB for both at ff_hot)
-where the plan budgets 40 dB, so each integrator leaks a few percent a cycle. The density still lands within 1.6%
-of FS at tt and within 0.8% at ss_cold and ff_hot, and at tt the count sits one or two below ideal at every input,
-an input offset of about 1% of FS at code 32. The first integrator settles with a slow tail of about 1% in phase
-2. Start-up at ss_cold with +0.5 FS takes 201 us against 200 us. These rows, the crossings that miss, and the run
-time of the whole-modulator bench stand in ``signoff/pending`` with their figures.
+The first integrator's phase-2 step misses 0.1% at tt and ss_cold (0.36% and 0.98%). Two slow tails follow the fast
+settling, one from the bias lines that the transfer kicks and one from the amplifier's own loop, and they partly
+cancel by different amounts at each corner, so neither a larger mirror capacitor nor more bias decoupling has
+removed the error. Start-up after the supply ramp takes 256 us at tt with +0.5 FS against 200 us, because both
+integrators start near the lower rail and the loop overloads for tens of cycles; where the miss lands moves with the
+start. A 288-cycle dc run takes ten times its 2-minute budget, because the eight clock triplers hold most of the
+devices and the comparator needs a tight time step. The phases are not yet held off during the supply ramp, and
+ota1's replica stack leaves a device out of saturation at the ends of the range. These rows and items stand in
+``signoff/pending`` with their figures, and doc/failures and the design review explain them.
 
 Every whole-modulator bench runs at trtol = 1. At ngspice's default the solver steps across the comparator's
 regeneration, which no source edge marks, and loses decisions (6 in 68 cycles at +0.75 FS, some with 160 mV at

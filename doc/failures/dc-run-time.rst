@@ -27,7 +27,9 @@ Six attempts were made and measured:
 The dc deck now runs at trtol = 1, because at the default the solver steps across the comparator's regeneration
 and loses decisions (see the note on the comparator time step). On a 55-cycle copy at +0.75 FS that costs 1.6
 times the Newton iterations of the default (trtol 2 agreed in all 55 cycles at 1.47 times, trtol 3 lost three
-decisions). A whole 288-cycle run now takes 620 s to 720 s at tt with two or three other runs on the machine.
+decisions). A whole 288-cycle run now takes 620 s to 720 s at tt with two or three other runs on the machine, and
+575 s to 1101 s at tt in the whole CI run of 86382cf, where up to 16 runs share 8 cores (453 s to 915 s at the
+other corners). That CI run took 3638 s and 448 CPU minutes.
 
 The analysis that leaves the row out of reach on this netlist is the split above. With every boosted line and
 logic phase replaced by ideal sources, a diagnostic that no product run may use, the rest of the modulator alone

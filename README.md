@@ -49,38 +49,44 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/blendsm.toml`, run by `.ci/run` in a fresh clone of
-commit 113155e, the last change to any circuit, bench or measurement before this table was written. It ran on the
-schematic netlists (xschem leaves and hand-written SPICE assemblies with estimated wire loads). Nothing is
-extracted yet, and nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C)
-and ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
+Every figure below comes from one whole `.ci/run` in a fresh clone of commit 86382cf, with an empty HOME (SIGNOFF
+OPEN for blendsm, SIGNOFF PASS for ota1). The modulator's figures come from the schematic netlists (xschem leaves
+and hand-written SPICE assemblies with estimated wire loads). ota1 is drawn, and only the rows of
+`signoff/ota1.toml` run on its extracted netlist (capacitance only); the modulator's configuration still simulates
+its schematic. Nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C) and
+ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0.78, 1.56, 0.78 | 0.78, 0, 0.78 | 0.78, 0.78, 0.78 | dc |
-| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0.78, 1.56, 1.56, 1.56 | | | dc |
-| headroom of the settled x1 and x2 at -0.5, 0, +0.5 FS (mV, at least) | 50 | 156, 151, 138 | 80, 92, 82 | 152, 159, 194 | dc |
-| headroom at -0.75, -0.25, +0.25, +0.75 FS (mV, at least) | 50 | 169, 154, 152, 171 | | | dc |
-| power, normal mode (uW) | 5 | 2.33 | | | dc |
-| test-mode count against the shorted normal-mode count (counts) | 2 | 0 (127 and 127) | | | testmode |
-| offset after one trim pass, 8 samples (% of FS) | 4 | 0.17 to 0.74 | | | trim |
-| offset before trim, 8 samples (% of FS, stretch) | 20 | 0.97 to 8.17 | | | trim |
-| phase margin, first integrator (deg, at least) | 45 | 55.0 | 53.5 | 63.5 | stability |
-| phase margin, second integrator (deg, at least) | 45 | 60.5 | 58.9 | 75.5 | stability |
-| phase margin, error-amplifier loops (deg, at least) | 45 | 55.1 | 54.4 | 59.5 | stability |
-| DC CMRR of ota1 (dB) | 30 | 31.6 | 32.3 | 31.8 | cmrr |
-| DC CMRR of ota1 at typical (dB, stretch) | 36 | **31.6** | | | cmrr |
-| DC CMRR of ota1, 8 mismatch samples (dB, stretch) | 30 | **27.5** to 43.9 (samples 2 and 6 miss) | | | cmrr |
-| start-up at -0.5, 0, +0.5 FS (us) | 200 | 14, 69, 53 | 108, 76, **201** | 14, 14, 14 | dc |
-| first integrator settling in phase 2 (%) | 0.1 | **1.22** | **1.05** | **0.22** | settling |
-| run time of a 288-cycle dc run on one core (s) | 120 | **649 to 739** | **489 to 521** | **689 to 713** | dc |
+| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0.78, 0, 1.56 | 0.78, 0.78, 0.78 | 1.56, 1.56, 1.56 | dc |
+| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0, 0, 0.78, 1.56 | | | dc |
+| headroom of the settled x1 and x2 at -0.5, 0, +0.5 FS (mV, at least) | 50 | 138, 141, 102 | 89, 94, 64 | 143, 150, 159 | dc |
+| headroom at -0.75, -0.25, +0.25, +0.75 FS (mV, at least) | 50 | 156, 146, 140, 82 | | | dc |
+| power, normal mode (uW) | 5 | 2.45 | | | dc |
+| highest boosted line in the whole modulator (V) | 1.8 | 1.50 | 1.38 | 1.48 | dc |
+| start-up at -0.5, 0, +0.5 FS (us) | 200 | 100, 123, **256** | 186, 131, 178 | 84, 69, 162 | dc |
+| test-mode count against the shorted normal-mode count (counts) | 2 | 0 | | | testmode |
+| offset after one trim pass, 8 samples (% of FS) | 4 | 0.13 to 0.94 | | | trim |
+| offset before trim, 8 samples (% of FS, stretch) | 20 | 4.15 to 14.68 | | | trim |
+| phase margin, first integrator (deg, at least) | 45 | 59.4 | 59.4 | 58.1 | stability |
+| phase margin, second integrator (deg, at least) | 45 | 62.2 | 60.6 | 77.7 | stability |
+| phase margin, error-amplifier loops (deg, at least) | 45 | 63.5 | 67.6 | 60.8 | stability |
+| ota1 DC gain (dB, at least) | 40 | 44.4 | 43.3 | 43.2 | stability |
+| DC CMRR of ota1, schematic (dB) | 30 | 53.1 | 41.2 | 39.7 | cmrr |
+| DC CMRR of ota1 at typical, schematic (dB, stretch) | 36 | 53.1 | | | cmrr |
+| DC CMRR of ota1, 8 mismatch samples, schematic (dB, stretch) | 30 | 31.8 to 56.2 | | | cmrr |
+| DC CMRR of ota1, extracted layout (dB) | 30 | 51.6 | 43.9 | 35.1 | ota1's cmrr |
+| DC CMRR of ota1, extracted, 8 mismatch samples (dB, stretch) | 30 | 33.4 to 71.8 | | | ota1's cmrr |
+| first integrator settling in phase 2 (%) | 0.1 | **0.36** | **0.98** | 0.05 | settling |
+| non-overlap of the boosted phases (ns) | 100 to 500 | 245 to 309 | 302 to 431 | 173 to 248 | clockgen |
+| run time of a 288-cycle dc run (s) | 120 | **575 to 1101** | **454 to 483** | **571 to 914** | dc |
 
-Figures in bold miss their limit and stand in `signoff/pending` with the reason, or are stretch rows, which gate
-nothing. The start-up figure still reads only the integrator states and one boosted line, so 14 us is the first
-clock edge. Every whole-modulator bench runs at trtol = 1, because at ngspice's default the solver loses comparator
-decisions (doc/failures has the note on the comparator time step). That makes each 288-cycle run 1.6 times longer,
-and the whole of `.ci/run` took 59 minutes on 8 cores with 379 CPU minutes, where the target is about 30 minutes.
+Figures in bold miss their limit and stand in `signoff/pending` with the reason; the stretch rows gate nothing. The
+run times were taken with up to 16 runs sharing 8 cores. The whole of `.ci/run` took 3638 s on 8 cores, with 448
+CPU minutes, where the target is about 30 minutes. Every whole-modulator bench runs at trtol = 1, because at
+ngspice's default the solver loses comparator decisions (doc/failures has the note on the comparator time step).
 The rows model_agreement and sndr, the logic rows and the flow rows wait for their parts, as the pending list says.
+doc/crossings.rst records the block benches at the crossings of the ranges, outside CI.
 
 ## Set-up
 
@@ -104,4 +110,6 @@ stands in `signoff/pending` with its reason, which `make check` prints at the en
 - doc/design_review.rst: the review of the plan, each finding with the run that covers it.
 - doc/failures/: a short note on each design failure met so far, with its cause and fix.
 - doc/crossings.rst: the block benches at the crossings of the ranges (`make crossings`, outside CI).
+- layout/: the Magic Tcl script that draws ota1 (`make layout`) and the one that draws its picture in doc
+  (`make picture`).
 
