@@ -1,7 +1,7 @@
 * modulator: second-order CIFF loop in the 0.5 V domain
 .subckt modulator vin vref ibias clk test_en t0 t1 t2 t3 t4 t5 bit vdd vss
 
-* vbnc is the clock generator's own bias line, so its delay cells' kicks stay off vbn
+* vbnc, the clock generator's bias line, follows vbn through a filter that damps its delay cells' kicks
 Xbias ibias vbn vbp vcm vdd vss vbnc bias
 
 Xclock clk vbnc bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
