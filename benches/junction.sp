@@ -9,6 +9,8 @@
 .csparam tend={stop+1u}
 .csparam period={period}
 
+.include spice/integrator1.spice
+
 * Phase 2 held, so Cs1's top plate and its switches hang on the summing node too.
 * The drift is taken after 150 us, once the amplifier has settled from the initial state.
 * Whatever current the node draws is integrated on Cf1, and in the loop the same

@@ -6,6 +6,8 @@
 .param gap=500n
 .param edge=20n
 
+.include spice/integrator1.spice
+
 * Phase timing is idealised here, the clockgen bench holds the real gaps. The phase-2
 * window is the half period less the longest non-overlap, and the gates sit at the
 * lowest boosted level, so this is the short end of the settling window. The step

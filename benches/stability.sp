@@ -8,6 +8,8 @@
 * only a break at the output takes in both paths. A DC servo through a 1e12 H
 * inductor sets the output at mid-rail and does not act above a fraction of a hertz.
 
+.include spice/adder.spice
+
 Vsupply vdd 0 {vdd}
 
 * first integrator in phase 1 or 2, with integrator2's input and the adder on x1
