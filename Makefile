@@ -32,7 +32,7 @@ rtl: build/rtl/testctl.vvp
 # drawn blocks; LVS reads the netlist without the wire estimates, which are not drawn
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ota1.gds build/netlist/ota1_lvs.spice
+layout: build/layout/ota1.gds build/netlist/ota1_lvs.spice build/layout/integrator1.gds build/netlist/integrator1_lvs.spice
 
 # Magic exits 0 after a script error, so only a fresh GDS counts.
 build/layout/ota1.gds: layout/ota1.tcl
@@ -41,14 +41,28 @@ build/layout/ota1.gds: layout/ota1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota1.tcl < /dev/null > build/layout/ota1.log 2>&1
 	@test -s $@ || { tail -20 build/layout/ota1.log; echo "no layout from layout/ota1.tcl"; exit 1; }
 
-# the layout picture in doc, from the drawn cell
-picture: build/layout/ota1.gds
-	@rm -f doc/ota1-layout.png
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null > build/layout/picture.log 2>&1
-	@test -s doc/ota1-layout.png || { tail -20 build/layout/picture.log; echo "no picture from layout/picture.tcl"; exit 1; }
+# integrator1 reads ota1's cell from build/layout
+build/layout/integrator1.gds: layout/integrator1.tcl build/layout/ota1.gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl < /dev/null > build/layout/integrator1.log 2>&1
+	@test -s $@ || { grep -i error build/layout/integrator1.log | tail -20; echo "no layout from layout/integrator1.tcl"; exit 1; }
+
+# the layout pictures in doc, from the drawn cells
+PICTURES := doc/ota1-layout.png doc/integrator1-layout.png
+picture: $(PICTURES)
+
+doc/%-layout.png: build/layout/%.gds layout/picture.tcl
+	@rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null > build/layout/picture-$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/picture-$*.log; echo "no picture from layout/picture.tcl"; exit 1; }
 
 build/netlist/ota1_lvs.spice: build/netlist/ota1.spice
 	grep -v "^Cwire_" $< > $@
+
+# integrator1's assembly with the leaves that it instances, ota1 being a cell of its own
+INTEGRATOR1_LEAVES := build/netlist/switch.spice build/netlist/switch_wide.spice build/netlist/trim.spice
+build/netlist/integrator1_lvs.spice: spice/integrator1.spice $(INTEGRATOR1_LEAVES)
+	{ cat $(INTEGRATOR1_LEAVES); grep -v "^Cwire_" $<; } > $@
 
 # the whole modulator at typical
 run: netlists

@@ -1,9 +1,11 @@
-# doc/ota1-layout.png from the drawn ota1, run by make picture
+# doc/CELL-layout.png from a drawn cell's GDS, run by make picture (CELL=ota1 or integrator1)
 
-load build/layout/ota1
-flatten ota1_flat
-load ota1_flat
-save build/layout/ota1_flat
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "ota1"}]
+gds read build/layout/$cell.gds
+load $cell
+flatten ${cell}_flat
+load ${cell}_flat
+save build/layout/${cell}_flat
 
 # layers in drawing order, with colour and opacity
 set styles {
@@ -23,6 +25,7 @@ set styles {
     metal2       {220  60 200 0.40}
     metal3       { 60 200 200 0.40}
     metal4       {240 240 240 0.30}
+    metal5       {250 200 120 0.25}
     mimcap       { 20 120 120 0.60}
     mimcapcontact { 20 120 120 0.60}
 }
@@ -31,7 +34,7 @@ set width 900
 # rectangles of the flattened cell
 set layer {}
 set shapes {}
-set channel [open build/layout/ota1_flat.mag]
+set channel [open build/layout/${cell}_flat.mag]
 while {[gets $channel line] >= 0} {
     if {[regexp {^<< (\S+) >>} $line -> layer]} {
         continue
@@ -42,7 +45,7 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 if {[llength $shapes] == 0} {
-    error "no drawn shapes in build/layout/ota1_flat.mag"
+    error "no drawn shapes in build/layout/${cell}_flat.mag"
 }
 
 set xmin Inf; set ymin Inf; set xmax -Inf; set ymax -Inf
@@ -93,7 +96,7 @@ for {set row 0} {$row < $height} {incr row} {
     set first [expr {3 * $row * $width}]
     append raw \x00 [binary format c* [lrange $pixels $first [expr {$first + 3 * $width - 1}]]]
 }
-set png [open doc/ota1-layout.png wb]
+set png [open doc/$cell-layout.png wb]
 puts -nonewline $png "\x89PNG\r\n\x1a\n"
 puts -nonewline $png [chunk IHDR [binary format IIccccc $width $height 8 2 0 0 0]]
 puts -nonewline $png [chunk IDAT [zlib compress $raw]]
