@@ -75,9 +75,11 @@ proc plate {i j0 j1} {
     rect m3 [expr {[unitX $j0] - 0.14}] [expr {[unitY $i] - 0.14}] \
         [expr {[unitX $j1] + 1.14}] [expr {[unitY $i] + 1.14}]
 }
+# The top-plate line is kept narrow, because where it crosses the plate between units it
+# adds to every unit in parallel (0.27 fF a unit at 1.3 um, about a tenth of the unit).
 proc topStrip {i j0 j1} {
-    rect m4 [expr {[unitX $j0] + 0.5 - 0.65}] [expr {[unitY $i] + 0.5 - 0.65}] \
-        [expr {[unitX $j1] + 0.5 + 0.65}] [expr {[unitY $i] + 0.5 + 0.65}]
+    rect m4 [expr {[unitX $j0] + 0.5 - 0.2}] [expr {[unitY $i] + 0.5 - 0.2}] \
+        [expr {[unitX $j1] + 0.5 + 0.2}] [expr {[unitY $i] + 0.5 + 0.2}]
 }
 # gap right of unit j in row i, where a via may sit on the plate
 proc gapX {j} {return [expr {[unitX $j] + 1.75}]}
@@ -96,8 +98,8 @@ rect m3 [expr {-0.14}] [expr {-0.14}] 1.14 [expr {[unitY $lastRow] + 1.14}]
 rect m3 [expr {[unitX $lastColumn] - 0.14}] [expr {-0.14}] [expr {[unitX $lastColumn] + 1.14}] [expr {[unitY $lastRow] + 1.14}]
 topStrip 0 0 $lastColumn
 topStrip $lastRow 0 $lastColumn
-rect m4 -0.15 -0.15 1.15 [expr {[rowY $lastRow] + 0.65}]
-rect m4 [expr {[unitX $lastColumn] - 0.15}] -0.15 [expr {[unitX $lastColumn] + 1.15}] [expr {[rowY $lastRow] + 0.65}]
+rect m4 0.3 0.3 0.7 [expr {[rowY $lastRow] + 0.2}]
+rect m4 [expr {[unitX $lastColumn] + 0.3}] 0.3 [expr {[unitX $lastColumn] + 0.7}] [expr {[rowY $lastRow] + 0.2}]
 foreach j [list 0 [expr {$lastColumn - 1}]] {
     via3 [gapX $j] [rowY 0]
     via3 [gapX $j] [rowY $lastRow]
