@@ -7,8 +7,8 @@ scale is ±VDD/2 about mid-rail and follows the supply. A test mode shorts the i
 1.8 V controller counts ones over 256 cycles, from which the trim procedure picks the offset code in one pass.
 
 Every figure here is from transistor-level runs. The modulator's figures come from the schematic netlists (xschem
-leaves and hand-written SPICE assemblies, with estimated wire loads), and the rows of ota1's own configuration from
-its extracted layout. Each figure names its bench, and the whole-run figures come from one whole ``.ci/run`` in a
+leaves and hand-written SPICE assemblies, with estimated wire loads), and the rows of the drawn core's configuration
+(signoff/core.toml) from the extracted layouts of ota1 and integrator1. Each figure names its bench, and the whole-run figures come from one whole ``.ci/run`` in a
 fresh clone of commit 86382cf. The dc numbers are counts of 256 after 32 settling cycles.
 
 Operation
@@ -91,7 +91,7 @@ ota1 is drawn by layout/ota1.tcl, a Magic Tcl script that places the kit's devic
 per net in the channel between them and both MIM capacitors to the right. The input pair is common-centroid
 (A B B A) in one deep n-well, each body in a p-well of its own, with dummies at the ends. The mirror's fingers run
 x, first, first, x, and the error amplifier's eight units run A F A R F A F A, each in its own n-well. The cell is
-8270 um^2. ``signoff run signoff/ota1.toml`` passes DRC (Magic and KLayout), LVS against the schematic without its
+8270 um^2. ``signoff run signoff/core.toml`` passes DRC (Magic and KLayout), LVS against the schematic without its
 wire estimates, and the CMRR rows on the extracted netlist (capacitance only), with ota1's bias built from kit
 devices in the bench.
 
@@ -100,7 +100,36 @@ devices in the bench.
 The extraction puts about 190 fF on first, 86 fF on x and 66 fF on y, far above the schematic's wire estimates,
 mostly from the body wells. The Miller capacitor is sized for that load. The modulator's configuration still
 simulates ota1's schematic, because its assemblies are listed cells and a listed parent hides its child's layout.
-integrator1 is not drawn yet. The picture is written by ``make picture`` (layout/picture.tcl).
+The pictures are written by ``make picture`` (layout/picture.tcl).
+
+integrator1 is drawn by layout/integrator1.tcl, which reads ota1 in from its GDS as a subcell and draws the rest
+around it. Cs1, Cf1 and the trim capacitors are one array of 1 x 1 um MIM units on a 2.5 um pitch, 52 by 32, in a
+ring of dummy units whose plates are both tied to vss. From the bottom the inner rows are Cf1 (12), Cs1 (3), the
+two trim rows, Cs1 (3) and Cf1 (12), so Cs1, Cf1 and the trim share one centroid. Nine spare units beside the
+single plate0 unit have both plates on plate0. Bottom plates leave the array on metal 2 under it and top plates on
+metal 5 over it. Below the array a metal-2 channel carries one lane a net, with top and sum next to the array
+between vss, vcm and vdd, the bottom plate ten lanes away and the boosted gates in the lowest lane. The 40 trim
+devices, the six switches and three shorted dummies sit in one row under the channel, each in its own guard ring,
+with the supplies on rails below the row. ota1 sits to the right of the array, with its pins falling to the channel
+at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2. The three shorted dummies at the
+row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on the
+summing-node junction area).
+
+``signoff run signoff/core.toml`` (commit below) passes Magic's and KLayout's DRC and LVS against
+spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1960 fF
+of wiring) meets the junction offset row with 0.016, 0.009 and 0.49 mV at tt, ss_cold and ff_hot. On the schematic
+the same bench gives 0.005, 0.002 and 0.17 mV. The difference is ota1's input-pair dummy fingers, whose vss
+diffusions sit in the summing node's p-well and are forward-biased by vcm. Setting their junction areas to zero in
+the extracted netlist gives 0.16 mV at ff_hot. The bench builds the bias block from kit devices at its sizes,
+because the bias block is not drawn.
+
+The extraction puts 303 fF between sum and x1 and 75 fF between top and bottom, the same 0.24 fF beside each unit
+of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. sum has 57 fF to vss and 16 fF to top, and the boosted gate lines couple
+less than 1 fF into top or sum. The settling bench on the extracted integrator, run by hand at tt with
+``signoff sim signoff/core.toml settling --corner tt``, gives 0.084% against 0.1%, where the schematic gives 0.36%.
+It is not a row of the configuration, and ss_cold and ff_hot were not run on the layout.
+
+.. image:: integrator1-layout.png
 
 Characteristics
 ---------------
@@ -246,6 +275,12 @@ Characteristics
      - 0.002
      - 0.17
      - junction
+   * - Junction offset at the summing node, extracted integrator1, mV
+     - 0.5
+     - 0.016
+     - 0.009
+     - 0.49
+     - core's junction
    * - Non-overlap of the boosted phases, ns
      - 100 to 500
      - 245 to 309

@@ -519,6 +519,5 @@ foreach net {sum top bottom} {
 
 # write
 select top cell
-save integrator1
 gds write integrator1
 quit -noprompt

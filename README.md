@@ -51,9 +51,10 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
 
 Every figure below comes from one whole `.ci/run` in a fresh clone of commit 86382cf, with an empty HOME (SIGNOFF
 OPEN for blendsm, SIGNOFF PASS for ota1). The modulator's figures come from the schematic netlists (xschem leaves
-and hand-written SPICE assemblies with estimated wire loads). ota1 is drawn, and only the rows of
-`signoff/ota1.toml` run on its extracted netlist (capacitance only); the modulator's configuration still simulates
-its schematic. Nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C) and
+and hand-written SPICE assemblies with estimated wire loads). ota1 is drawn, and only the rows of its own
+configuration (then `signoff/ota1.toml`, now `signoff/core.toml`) run on its extracted netlist (capacitance only);
+the modulator's configuration still simulates its schematic. integrator1 was drawn later, and its figures are in
+doc/datasheet.rst. Nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C) and
 ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
@@ -110,6 +111,6 @@ stands in `signoff/pending` with its reason, which `make check` prints at the en
 - doc/design_review.rst: the review of the plan, each finding with the run that covers it.
 - doc/failures/: a short note on each design failure met so far, with its cause and fix.
 - doc/crossings.rst: the block benches at the crossings of the ranges (`make crossings`, outside CI).
-- layout/: the Magic Tcl script that draws ota1 (`make layout`) and the one that draws its picture in doc
-  (`make picture`).
+- layout/: the Magic Tcl scripts that draw ota1 and integrator1 (`make layout`) and the one that draws their
+  pictures in doc (`make picture`).
 
