@@ -115,7 +115,7 @@ at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2.
 row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on the
 summing-node junction area).
 
-``signoff run signoff/core.toml`` (commit below) passes Magic's and KLayout's DRC and LVS against
+``signoff run signoff/core.toml`` at commit 807f282 passes Magic's and KLayout's DRC and LVS against
 spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1960 fF
 of wiring) meets the junction offset row with 0.016, 0.009 and 0.49 mV at tt, ss_cold and ff_hot. On the schematic
 the same bench gives 0.005, 0.002 and 0.17 mV. The difference is ota1's input-pair dummy fingers, whose vss
