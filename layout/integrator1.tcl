@@ -336,13 +336,6 @@ set switches {
 
 # The switches sit under the array's right end, below the top and sum exits, and the
 # last two trim bits run on under the gap where ota1's falls come down.
-# Magic's ext2spice gives a net's whole diffusion area to the first device terminal on that
-# net that it finds with no area of its own, which a device with both ends on one net has.
-# Without the shorted dummy at the row's end, which ext2spice meets first, that is the
-# dummy finger of ota1's input pair, whose body is the summing node, and the vss area of
-# the whole cell (47 um2) becomes a forward-biased junction on sum.
-set absorber {Mabsorb nfet_01v8_lvt 1 0.5 vss vss vss}
-set absorberShift 0.6
 set row [concat [lrange $trim 0 25] $switches [lrange $trim 26 end]]
 set gap 1.4
 set rowLeft 4.0
@@ -350,9 +343,15 @@ set x $rowLeft
 foreach device $row {
     set x [expr {[wire {*}$device $x] + $gap}]
 }
-set x [expr {$x + $absorberShift}]
+# Shorted dummies at the row's end. Magic's netlister gives a net's whole diffusion area to
+# the first terminal it meets on that net with no area of its own, as a device with both
+# ends on one net has. The first one met must be one of these, not the dummy finger of
+# ota1's input pair, whose body is sum; the order follows a hash of the places, and the
+# 0.6 um shift is the one that puts a dummy here first. Check the extracted netlist after
+# any change (grep "vss vss vss").
+set x [expr {$x + 0.6}]
 foreach name {Mabsorb0 Mabsorb1 Mabsorb2} {
-    set x [expr {[wire $name {*}[lrange $absorber 1 end] $x] + $gap}]
+    set x [expr {[wire $name nfet_01v8_lvt 1 0.5 vss vss vss $x] + $gap}]
 }
 set rowRight $x
 
