@@ -151,6 +151,13 @@ for {set r 0} {$r < $innerRows} {incr r} {
     }
 }
 puts "units: $count"
+set trimUnits 0
+foreach {key units} $count {
+    if {[string match "top plate*" $key]} {incr trimUnits $units}
+}
+if {[dict get $count "sum x1"] != 1248 || [dict get $count "top bottom"] != 312 || $trimUnits != 95} {
+    error "unit counts differ from the schematic: $count"
+}
 
 # Bottom plates leave on metal 2 under the array, one column gap a net, and top plates on
 # metal 5 over it, so neither passes beside the other's plate outside the array.
