@@ -1,45 +1,42 @@
-* blendsm settling: first integrator's largest phase-2 step, at the shortest phase
+* blendsm settling: first integrator's largest phase-2 step, phases from the clock generator
 .param period=7.8125u
 .param input_fs=0.75
 .param code=32
-.param boost=2
-.param gap=500n
-.param edge=20n
+.param start=5u
+.param cycles=10
+.param tail=40u
 
-* Phase timing is idealised here, the clockgen bench holds the real gaps. The phase-2
-* window is the half period less the longest non-overlap, and the gates sit at the
-* lowest boosted level, so this is the short end of the settling window. The step
-* comes after 150 us, once the amplifier has settled from the initial state, and the
-* final level 150 us after it.
-.param p1_on=150u
-.param p1_off={p1_on + period/2 - gap}
-.param p2_on={p1_on + period/2}
-.param p2_off={p1_on + period - gap}
-.param hold={p2_on + 150u}
-.csparam hold={hold}
-.csparam tend={hold+1u}
-.csparam supply={vdd}
-.csparam p1_off={p1_off}
-.csparam p2_off={p2_off}
+* The specification's clock has no duty tolerance, so it runs at 50% as on the dc bench,
+* and phase 2 is what the clock generator leaves of the half period at the corner. The
+* last phase 2 is held open for tail. It is read where p2e_bst would have fallen, one
+* period after the last rise plus that rise's delay to p2e_bst, and its final level is
+* taken late in the held phase (meas/settling.tcl).
+.param measured_rise={start + cycles*period}
+.param measured_fall={measured_rise + period/2}
+.param step_time={measured_rise - period/4}
+.csparam tend={measured_fall + tail}
+
+* summing-node starting level, taken from vcm by the first operating point
+.param sum_start=0.1
 
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 100n
-Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 
-* input at 0.75 FS through 10 kOhm, DAC to vss, so the step is 0.22 VDD at x1
-Vinput input 0 {vdd/2*(1+input_fs)}
+* Input held at vss with the DAC at vss, so every cycle before the step moves no charge.
+* It rises to 0.75 FS in the phase 2 ahead of the measured cycle, and the DAC stays at
+* vss for the largest step (0.22 VDD at x1).
+Vinput input 0 PWL(0 0 {step_time} 0 {step_time+20n} {vdd/2*(1+input_fs)})
 Rinput input vin 10k
 Vmid mid 0 {vdd/2}
 Rmid mid vref 10k
+Cpad_vin vin 0 1p
+Cpad_vref vref 0 1p
+Vbit bit 0 0
+Vtest test_en 0 0
 
-* early phases fall 100 ns ahead of their late phases
-Vp1e p1e_bst 0 PWL(0 {boost*vdd} {p1_off-100n} {boost*vdd} {p1_off-100n+edge} 0)
-Vp1in p1in_bst 0 PWL(0 {boost*vdd} {p1_off} {boost*vdd} {p1_off+edge} 0)
-Vp1ref p1ref_bst 0 0
-Vp2e p2e_bst 0 PWL(0 0 {p2_on} 0 {p2_on+edge} {boost*vdd})
-Vdlo dlo_bst 0 PWL(0 0 {p2_on} 0 {p2_on+edge} {boost*vdd})
-Vdhi dhi_bst 0 0
-Vp2 p2 0 PWL(0 0 {p2_on} 0 {p2_on+edge} {vdd})
+* 128 kHz clock with 20 ns edges, low after the measured phase 1
+Vclock clk_source 0 PULSE(0 {vdd} {start} 20n 20n {period/2-20n} {period} {cycles+1})
+Rclock clk_source clk 1k
 
 Vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 Vt4 t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
@@ -48,29 +45,41 @@ Vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 
-Xintegrator vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
+* The modulator's blocks and wiring estimates with the loop opened at bit, so the clock
+* lines, the bias lines and x1 carry their loads from the whole circuit.
+Xbias ibias vbn vbp vcm vdd 0 vbnc bias
+Xclock clk vbnc bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
++ cmp_clk vdd 0 clockgen
+Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
 + t0 t1 t2 t3 t4 t5 vbn vbp vdd 0 integrator1
+Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd 0 integrator2
+Xadder vin vref x1 x2 sum reference p1in_bst p1ref_bst p1_bst p2_bst vdd 0 adder
+Xcomparator sum reference cmp_clk decision vdd 0 comparator
 
-* second integrator's sampling capacitor and the adder's x1 branch, both idle in phase 2
-Cnext x1 0 20f
+Cwire_p1e p1e_bst 0 7f
+Cwire_p1in p1in_bst 0 7f
+Cwire_p1ref p1ref_bst 0 7f
+Cwire_p1 p1_bst 0 8f
+Cwire_p2e p2e_bst 0 7f
+Cwire_p2 p2_bst 0 11f
+Cwire_dhi dhi_bst 0 6f
+Cwire_dlo dlo_bst 0 6f
+Cwire_cmp_clk cmp_clk 0 5f
 
-* Bench reset: Cf1 is held at VDD/2 - vcm until 10 us before the step, so x1 starts at
-* mid-rail with the amplifier settled.
-Vreset reset 0 PWL(0 1 {p1_on-10u} 1 {p1_on-10u+edge} 0)
-Sreset x1 offset reset 0 reset_switch
-Eoffset offset xintegrator.sum mid vcm 1
-.model reset_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e16)
-.save v(x1)
+* Both integrators start at mid-rail with their summing nodes at vcm. Their capacitors
+* have no DC path, so only these initial levels place the states.
+.ic v(x1)={vdd/2} v(x2)={vdd/2} v(xintegrator1.sum)={sum_start} v(xintegrator2.sum)={sum_start}
+
+.save v(clk) v(x1) v(p2e_bst) v(vcm)
 .control
+op
+let vcm_level = v(vcm)
+alterparam sum_start = $&vcm_level
+reset
 tran 5n $&tend 0 100n
-meas tran before find v(x1) at=$&p1_off
-meas tran settled find v(x1) at=$&p2_off
-meas tran final find v(x1) at=$&hold
-let step = final - before
-let settling_error_pct = 100 * abs(settled - final) / abs(step)
-let step_vdd = abs(step) / supply
-echo "step_vdd = $&step_vdd"
-echo "settling_error_pct = $&settling_error_pct"
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt v(clk) v(x1) v(p2e_bst)
 rusage everything > rusage.txt
 .endc
 .end
