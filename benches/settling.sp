@@ -4,20 +4,24 @@
 .param code=32
 .param start=5u
 .param cycles=10
-.param tail=40u
+.param hold=150u
+.param step_share=1
 
 * The specification's clock has no duty tolerance, so it runs at 50% as on the dc bench,
 * and phase 2 is what the clock generator leaves of the half period at the corner. The
-* last phase 2 is held open for tail. It is read where p2e_bst would have fallen, one
+* last phase 2 is held open for 150 us. x1 is read where p2e_bst would have fallen, one
 * period after the last rise plus that rise's delay to p2e_bst, and its final level is
 * taken late in the held phase (meas/settling.tcl).
 .param measured_rise={start + cycles*period}
 .param measured_fall={measured_rise + period/2}
 .param step_time={measured_rise - period/4}
-.csparam tend={measured_fall + tail}
+.csparam tend={measured_fall + hold}
 
 * summing-node starting level, taken from vcm by the first operating point
 .param sum_start=0.1
+
+* The step is 0.1% of about 0.1 V, below what the kit's default tolerance resolves.
+.option reltol=1e-4
 
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias 100n
@@ -25,7 +29,7 @@ Ibias vdd ibias 100n
 * Input held at vss with the DAC at vss, so every cycle before the step moves no charge.
 * It rises to 0.75 FS in the phase 2 ahead of the measured cycle, and the DAC stays at
 * vss for the largest step (0.22 VDD at x1).
-Vinput input 0 PWL(0 0 {step_time} 0 {step_time+20n} {vdd/2*(1+input_fs)})
+Vinput input 0 PWL(0 0 {step_time} 0 {step_time+20n} {step_share*vdd/2*(1+input_fs)})
 Rinput input vin 10k
 Vmid mid 0 {vdd/2}
 Rmid mid vref 10k
@@ -80,6 +84,13 @@ tran 5n $&tend 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(clk) v(x1) v(p2e_bst)
+
+* The same run without the step holds the leak and the charge that the switches inject,
+* which the loop sees as offset, and the boosted lines' droop in the held phase.
+alterparam step_share=0
+reset
+tran 5n $&tend 0 100n
+wrdata reference.txt v(x1)
 rusage everything > rusage.txt
 .endc
 .end

@@ -3,13 +3,16 @@ source [file join [file dirname [info script]] waveform.tcl]
 source [file join [file dirname [info script]] modulator.tcl]
 
 namespace eval settling {
-    # The final level is a straight line fitted to x1 from fit_start after the last clock
-    # fall to the end of the record and read at the end of the phase. The summing node's
-    # junction leak moves x1 in a straight line over the held phase (about 20 V/s at
-    # ff_hot), and in the loop it is an offset that every cycle sees, so it is not
-    # settling error.
-    variable fit_start 20e-6
-    variable fit_points 20
+    # The step is x1 less x1 of the same run without the step, which takes out the summing
+    # node's junction leak, the charge that the switches inject and the boosted lines'
+    # droop in the held phase. In the loop the first two are an offset of every cycle, and
+    # the droop only comes with the held phase. At ff_hot the leak alone moves x1 by
+    # 37 V/s while the transfer switch is fully on and 5.6 V/s once its gate has drooped.
+    # The final level is the mean of that difference over the last final_window of the
+    # record, which must start at least final_start after the last clock fall.
+    variable final_start 100e-6
+    variable final_window 40e-6
+    variable final_points 20
 
     # a step smaller than this share of VDD means the transfer never happened
     variable least_step 0.05
@@ -26,48 +29,39 @@ proc settling::column {data name} {
     return $values
 }
 
-# least-squares line through the samples from .. to, as slope and value at the time at
-proc settling::line {times values from to at} {
-    variable fit_points
+# mean of a waveform over from .. to, by the trapezoid rule
+proc settling::mean {times values from to} {
+    variable final_points
     set count 0
-    set sum_t 0.0
-    set sum_y 0.0
-    foreach t $times y $values {
+    foreach t $times {
         if {$t >= $from && $t <= $to} {
             incr count
-            set sum_t [expr {$sum_t + $t - $at}]
-            set sum_y [expr {$sum_y + $y}]
         }
     }
-    if {$count < $fit_points} {
+    if {$count < $final_points} {
         error "$count samples from $from s to $to s, too few for the final level"
     }
-    set mean_t [expr {$sum_t / $count}]
-    set mean_y [expr {$sum_y / $count}]
-    set moment 0.0
-    set spread 0.0
-    foreach t $times y $values {
-        if {$t >= $from && $t <= $to} {
-            set dt [expr {$t - $at - $mean_t}]
-            set moment [expr {$moment + $dt * ($y - $mean_y)}]
-            set spread [expr {$spread + $dt * $dt}]
-        }
-    }
-    set slope [expr {$moment / $spread}]
-    return [list $slope [expr {$mean_y - $slope * $mean_t}]]
+    return [modulator::mean $times $values $from $to]
 }
 
 # Figures of the last cycle. Its phase 2 is held open to the end of the record and
 # ends, for the reading, one period after the last rise plus the delay from that rise
 # to the fall of p2e_bst through VDD, which the cycle before shows.
-proc settling::figures {data} {
-    variable fit_start
+proc settling::figures {data reference} {
+    variable final_start
+    variable final_window
     variable least_step
 
     set times [settling::column $data time]
     set clock [settling::column $data v(clk)]
     set transfer [settling::column $data v(p2e_bst)]
     set x1 [settling::column $data v(x1)]
+    set reference_times [settling::column $reference time]
+    set reference_x1 [settling::column $reference v(x1)]
+    set step_x1 {}
+    foreach t $times value $x1 {
+        lappend step_x1 [expr {$value - [waveform::sample $reference_times $reference_x1 $t]}]
+    }
     set vdd [tcl::mathfunc::max {*}$clock]
     if {$vdd <= 0.0} {
         error "the clock never rises"
@@ -97,19 +91,19 @@ proc settling::figures {data} {
     set end [expr {$last_rise + $period + $opening}]
 
     set record_end [lindex $times end]
-    set from [expr {$last_fall + $fit_start}]
-    if {$from < $end || $record_end - $from < $fit_start / 2.0} {
-        error "the held phase 2 ends at [expr {$record_end - $last_fall}] s, too short for the final level"
+    set from [expr {$record_end - $final_window}]
+    if {$from < $last_fall + $final_start} {
+        error "the held phase 2 ends [expr {$record_end - $last_fall}] s after the clock falls, too short for the final level"
     }
     foreach t [waveform::crossings $times $transfer $vdd fall] {
-        if {$t > $last_fall} {
-            error "p2e_bst falls at $t s, inside the held phase 2"
+        if {$t > $last_fall && $t < $end} {
+            error "p2e_bst falls at $t s, before the reading"
         }
     }
 
-    lassign [settling::line $times $x1 $from $record_end $end] slope final
-    set before [waveform::sample $times $x1 $last_rise]
-    set settled [waveform::sample $times $x1 $end]
+    set final [settling::mean $times $step_x1 $from $record_end]
+    set before [waveform::sample $times $step_x1 $last_rise]
+    set settled [waveform::sample $times $step_x1 $end]
     set step [expr {$final - $before}]
     if {abs($step) < $least_step * $vdd} {
         error "x1 steps by [expr {abs($step) / $vdd}] VDD, so no charge was transferred"
@@ -117,13 +111,13 @@ proc settling::figures {data} {
     return [dict create \
         step_vdd [expr {abs($step) / $vdd}] \
         settling_error_pct [expr {100.0 * abs($settled - $final) / abs($step)}] \
-        window_us [expr {($end - $last_fall) * 1e6}] \
-        leak_v_per_s $slope]
+        window_us [expr {($end - $last_fall) * 1e6}]]
 }
 
 proc settling::main {folder} {
     set data [waveform::read [file join $folder settling.txt]]
-    set figures [settling::figures $data]
+    set reference [waveform::read [file join $folder reference.txt]]
+    set figures [settling::figures $data $reference]
     foreach name {step_vdd settling_error_pct window_us} {
         waveform::figure $name [dict get $figures $name]
     }
