@@ -180,7 +180,10 @@ stands in the whole run at the commit that last edited this table (schematic fig
        tt, 0 FS, vbn moved 15.5 mV peak to peak before it (37ee62e) and 16.3 mV with it, vbp 32.7 mV and
        32.6 mV, and vcm 71 mV in both. That copy also sat in triode at ss, 0.45 V, so the line now follows vbn
        through the link (failure note on the non-overlap tracking). In the settling bench the transfer kicks vbp
-       by -12 mV and vbn by -3 mV, and vbp is still 0.54 mV off at the end of phase 2 at tt.
+       by -12 mV and vbn by -3 mV, and vbp is still 0.54 mV off at the end of phase 2 at tt. With its phases from
+       the clock generator (F8) the bench gives 0.59%, 4.49% and 0.86% (signoff sim at 3287a95), because the
+       step overshoots by about 5% and at ss_cold the phases leave only 2.0 us between the DAC edge and the
+       switch opening.
    * - F6
      - At the fast process, 0.45 V and 70 C the non-overlap was 68 ns and the CMRR 25.4 dB; both phases sat
        near half of VDD together during the ramp; two crossings were not run.
@@ -208,9 +211,10 @@ stands in the whole run at the commit that last edited this table (schematic fig
        capacitance. The eight boosted lines and cmp_clk carry the clock generator bench's wire estimate (5 fF a
        line and 1 fF a switch) in the modulator, and ota1's x, y and first carry 3 fF, 3 fF and 5 fF. The kit's
        p-well to deep n-well diodes were added and moved the operating point to a second solution above the
-       supply, so they are out again (see the failure note on the deep n-well junctions).
-     - The testmode bench and every whole-modulator bench. The diodes and the settling bench's drive stand in
-       the pending list.
+       supply, so they are out again (see the failure note on the deep n-well junctions). The settling bench runs
+       the modulator's blocks with the loop opened at bit, so its phases come from the clock generator.
+     - The testmode bench, every whole-modulator bench and the settling bench. The diodes stand in the pending
+       list.
    * - F9
      - The comparator fired 4 ns to 10 ns before p1e_bst fell, so its kickback stepped vin, x1, x2 and the adder
        top at each decision.

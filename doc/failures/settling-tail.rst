@@ -1,8 +1,8 @@
 Settling: two slow tails in the first integrator's phase-2 step, and a leak in the bench's final level
 =====================================================================================================
 
-The settling bench misses 0.1% at every corner: with ota1's capacitor Cm from x to y at 350 fF it gave 0.47%, 0.17%
-and 2.00% at tt, ss_cold and ff_hot (signoff sim on the schematic at bc19774).
+The settling bench misses 0.1% at every corner. With ideal phases and ota1's capacitor Cm from x to y at 350 fF it
+gave 0.47%, 0.17% and 2.00% at tt, ss_cold and ff_hot (signoff sim on the schematic at bc19774).
 
 Cause. The bench's deck was rerun at each corner with x1 written out, and the same deck with large capacitors
 added on the bias lines (all read from x1 against time, from the start of phase 2 to 150 us after it):
@@ -47,7 +47,57 @@ Later, ota1's Miller capacitor Cc went from 240 fF to 400 fF for the phase margi
 (failure note on it), and the bench gives 0.37% / 0.98% / 0.09% (signoff sim at 5804a58). The tails move again,
 the same way as in the scans above.
 
-Fix, not made yet: move the amplifier's own slow pole and zero pair, whose overshoot decays with about 1.7 us,
-well inside the phase (the mirror's loop is the first suspect, as its tail is the one left with the bias frozen),
-then speed up vbp against what remains, and read the bench's final level before the leak builds up, with the
-measurement's own tests. The row stays in the pending list.
+Bench on the clock generator
+----------------------------
+
+The settling bench now runs the modulator's blocks (bias, clock generator, both integrators, adder and comparator,
+with the modulator's wiring estimates) with the loop opened at bit. The phases, their boosted levels, edges and kicks
+are then the clock generator's at each corner, and ota2's transfer kicks the shared bias lines as it does in the
+loop. The clock runs at 50%, because the specification gives it no duty tolerance. Every cycle before the step moves
+no charge (input and DAC both at vss), and both integrators start at mid-rail from initial levels, since their
+capacitors have no DC path. The last phase 2 is held open for 150 us. x1 is read where the transfer switch would
+have opened, one period after the last rise plus that rise's own delay to p2e_bst falling through VDD.
+
+The final level comes from the same deck run a second time with the input held at vss. The difference of the two
+runs is the step alone, and its mean over the last 40 us of the hold is the final level. We first fitted a straight
+line to x1 late in the held phase, but at ff_hot the boosted lines droop from 1.31 V to VDD over the hold, so the
+leak bends from 37 V/s while the transfer switch is fully on to 5.6 V/s once its gate has drooped, and the fitted
+level moved by 0.5% with the window (20 us to 40 us, 40 us to 80 us, 80 us to 150 us gave 0.55%, 0.16% and
+0.04%). The second run carries the same leak, the same charge from the switches and the same droop, which in the
+loop are an offset of every cycle or come only with the held phase. We did not use the ideal charge Cs1/Cf1 times
+the input step as the reference either, because the step as read is 0.6% to 2% short of it from ota1's finite gain
+and the switches' charge, and that is an error of a1, not of settling.
+
+On the schematic (signoff sim at 3287a95) the error is 0.59%, 4.49% and 0.86% at tt, ss_cold and ff_hot, with steps
+of 0.216, 0.216 and 0.215 VDD. The phase edges below are from the bench's deck at 205e86e with the boosted lines
+written out (50% crossings of clk, VDD crossings of the boosted lines):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clk fall to dlo_bst rise, us
+     - clk rise to p2e_bst fall, us
+     - DAC edge to the switch opening, us
+     - error, %
+   * - tt
+     - 0.62
+     - 0.07
+     - 3.36
+     - 0.59
+   * - ss_cold
+     - 2.60
+     - 0.73
+     - 2.04
+     - 4.49
+   * - ff_hot
+     - 0.36
+     - 0.03
+     - 3.57
+     - 0.86
+
+The ideal phases had given every corner 3.4 us. At ss_cold p1e_bst falls 1.0 us after clk and dlo_bst rises 2.6 us
+after it, and the switch opens near the peak of the step's overshoot. At every corner the step overshoots by 4.8% to
+6.6% at 1.8 us to 2.1 us after the DAC edge, and the overshoot decays with about 0.7 us. A slow tail of opposite
+sign follows. It is -0.08% at tt and -0.09% at ss_cold 8 us after the clock falls and decays with about 5 us, and at
+ff_hot it is -0.2% at 6 us and gone by 10 us.
