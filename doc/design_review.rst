@@ -79,8 +79,9 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - GBW times the phase-2 feedback factor is 0.45 MHz or more, series switch RC 100 ns or less, slewing
        0.5 us or less.
      - The settling bench prints the phase-2 settling error at each corner (budget 0.1%, held at ss_cold). Not
-       met: 1.2%, 1.05% and 0.22% at tt, ss_cold and ff_hot, from a slow amplifier tail. It stands in the
-       pending list.
+       met: 0.59%, 4.49% and 0.86% at tt, ss_cold and ff_hot with the phases from the clock generator
+       (signoff sim at 3287a95). The stability bench puts the first integrator loop's phase-2 crossover at
+       249 kHz to 266 kHz, short of 0.45 MHz (failure note on the settling tail). It stands in the pending list.
    * - R9
      - A 1 x 1 um MIM unit is 2.645 fF, not 2.56 fF, so the planned trim constant over-corrects by 3.3%.
      - Degrades offset_trimmed

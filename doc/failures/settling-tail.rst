@@ -65,7 +65,7 @@ leak bends from 37 V/s while the transfer switch is fully on to 5.6 V/s once its
 level moved by 0.5% with the window (20 us to 40 us, 40 us to 80 us, 80 us to 150 us gave 0.55%, 0.16% and
 0.04%). The second run carries the same leak, the same charge from the switches and the same droop, which in the
 loop are an offset of every cycle or come only with the held phase. We did not use the ideal charge Cs1/Cf1 times
-the input step as the reference either, because the step as read is 0.6% to 2% short of it from ota1's finite gain
+the input step as the reference either, because the step as read is 1.2% to 1.7% short of it from ota1's finite gain
 and the switches' charge, and that is an error of a1, not of settling.
 
 On the schematic (signoff sim at 3287a95) the error is 0.59%, 4.49% and 0.86% at tt, ss_cold and ff_hot, with steps
@@ -97,7 +97,69 @@ written out (50% crossings of clk, VDD crossings of the boosted lines):
      - 0.86
 
 The ideal phases had given every corner 3.4 us. At ss_cold p1e_bst falls 1.0 us after clk and dlo_bst rises 2.6 us
-after it, and the switch opens near the peak of the step's overshoot. At every corner the step overshoots by 4.8% to
-6.6% at 1.8 us to 2.1 us after the DAC edge, and the overshoot decays with about 0.7 us. A slow tail of opposite
+after it, and the switch opens near the peak of the step's overshoot. At every corner the step overshoots by 5% to
+7% at 1.8 us to 2.1 us after the DAC edge, and the overshoot decays with about 0.7 us. A slow tail of opposite
 sign follows. It is -0.08% at tt and -0.09% at ss_cold 8 us after the clock falls and decays with about 5 us, and at
 ff_hot it is -0.2% at 6 us and gone by 10 us.
+
+Attempt 7, the slow pair and the main loop
+------------------------------------------
+
+The slow pole and zero pair is the mirror's error-amplifier loop. In the stability bench its crossover in phase 2 is
+46.7 kHz at tt, 39.8 kHz at ss_cold and 58.9 kHz at ff_hot, with 78.5, 79.1 and 74.5 deg of margin (signoff sim at
+3287a95). In the step it is the tail of opposite sign above, which decays with about 5 us against the 3.4 us that
+a 47 kHz crossover gives. The integrator loop itself crosses over in phase 2 at 266 kHz, 249 kHz and 253 kHz, with
+62.7, 63.6 and 61.9 deg, so GBW times the phase-2 feedback factor is about 0.26 MHz against the plan's 0.45 MHz
+(the design review's R8). Its step overshoots by about 5% and the overshoot decays with about 0.7 us, which is the 0.59%
+at tt and the 0.86% at ff_hot by itself.
+
+We moved the pair up and sped up the main loop, each as a deck edit of ota1 on the netlist of 3287a95, at tt
+(stability bench, then settling bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota1 edit
+     - mirror loop crossover, margin
+     - integrator loop in phase 2, margin in phases 1 and 2
+     - settling error
+   * - as built (Cm 530 fF, Cc 400 fF)
+     - 46.7 kHz, 78.5 deg
+     - 266 kHz, 59.4 and 62.7 deg
+     - 0.59%
+   * - Cm 11 um square (about 255 fF)
+     - 93.8 kHz, 65.4 deg
+     - 259 kHz, 54.5 and 56.8 deg
+     - 0.13%
+   * - Cm 8 um square (about 140 fF)
+     - 162 kHz, 47.0 deg
+     - 264 kHz, 43.0 and 44.3 deg
+     - 8.97%
+   * - error amplifier at twice the current (MB_ref, MB_first and MA doubled, M5 and M6 96 um)
+     - 99.4 kHz, 64.2 deg
+     - 272 kHz, 36.3 and 39.7 deg
+     - 10.1%
+   * - Cc 11 um square (about 255 fF)
+     - 46.6 kHz, 79.0 deg
+     - 332 kHz, 54.8 and 57.7 deg
+     - 0.14%
+
+A faster mirror loop takes margin from the integrator loop, whose step then rings more. With Cm at 255 fF the step
+overshoots by 11% and undershoots by 1.4% at 5 us, and the 0.13% is only where the ringing crosses zero at the
+reading, which is the kind of cancellation that we don't keep. Cm at 140 fF and the doubled error amplifier fail
+the 45 deg of the stability rows. A smaller Cc speeds up the main loop to 332 kHz, and the error that is left at the
+reading is then the pair's own tail (-0.11% to -0.15% from 4 us to 7 us after the clock falls). Cc went to 400 fF
+for the phase margin of ota1's extracted layout (48.2 deg at ff_hot), and the extraction was not run with 255 fF. No
+change was kept, so xschem/ota1.sch, layout/ota1.tcl, ota1's own signoff and the stability bench stand as they
+were. The speed-up of vbp was not tried. With the phases from the clock generator vbp drops by 19 mV at the DAC edge
+at tt, is back within 0.3 mV after 0.3 us and then sits about 2 mV low through the rest of the phase (the bench's
+deck at 205e86e with the bias lines written out).
+
+Where it stands
+---------------
+
+Two things must change together. The integrator loop's phase-2 crossover must reach the plan's 0.45 MHz through
+the first stage's transconductance (more current in M1 and M2), since Cc is held by the extracted phase margin, and
+the error-amplifier loop's tail must shrink in size rather than move, since a faster mirror loop costs the main
+loop its damping. At ss_cold the clock generator's delay from clk to the phases also leaves only 2.0 us for the step,
+against 3.4 us at tt. The row stays in the pending list.
