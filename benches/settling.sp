@@ -20,7 +20,7 @@
 * summing-node starting level, taken from vcm by the first operating point
 .param sum_start=0.1
 
-* The step is 0.1% of about 0.1 V, below what the kit's default tolerance resolves.
+* A reading of 0.1% of a 0.1 V step needs a finer tolerance than the project's 1e-3.
 .option reltol=1e-4
 
 Vsupply vdd 0 {vdd}
