@@ -4,20 +4,12 @@
 .param test_mode=0
 .include benches/stimulus.inc
 
-* Assemblies and the undrawn leaves. Signoff replaces the leaves with its own cells in a
-* deck of its own, and ota1 always comes from signoff, so the drawn ota1 is simulated from
-* its extraction in this deck and in the trim bench's copies of it.
+* The assemblies. Signoff supplies the leaves, and the drawn ota1 from its extraction,
+* because only leaves and drawn blocks are cells in its configuration.
 .include spice/integrator1.spice
 .include spice/integrator2.spice
 .include spice/adder.spice
 .include spice/modulator.spice
-.include build/netlist/bias.spice
-.include build/netlist/ota2.spice
-.include build/netlist/comparator.spice
-.include build/netlist/clockgen.spice
-.include build/netlist/switch.spice
-.include build/netlist/switch_wide.spice
-.include build/netlist/trim.spice
 
 * The comparator regenerates and resets within nanoseconds at edges that the clock
 * generator makes, which carry no breakpoint. At the default trtol of 7 the solver

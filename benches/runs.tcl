@@ -1,5 +1,9 @@
 # transistor runs of a command bench: a deck with the header and netlist around it, run in its own folder
-namespace eval runs {}
+namespace eval runs {
+    # Signoff hands a command bench the netlist of its drawn cell alone, so the undrawn
+    # leaves are read from their xschem netlists, as signoff's schematic view of them is.
+    variable leaves {bias ota2 comparator clockgen switch switch_wide trim levelshift}
+}
 
 # the deck's body between its title line and .end, with includes made absolute and $ROOT filled in,
 # because ngspice runs in the step's own folder
@@ -30,6 +34,13 @@ proc runs::write_deck {deck folder overrides} {
     puts $handle "* [file rootname [file tail $deck]] step ([file tail $folder])"
     puts $handle ".include \"$env(SIGNOFF_HEADER)\""
     puts $handle ".include \"$env(SIGNOFF_NETLIST)\""
+    foreach leaf $runs::leaves {
+        set path [file normalize [file join build netlist $leaf.spice]]
+        if {![file readable $path]} {
+            error "no netlist of $leaf at $path"
+        }
+        puts $handle ".include \"$path\""
+    }
     puts $handle [join $resolved "\n"]
     foreach {name value} $overrides {
         puts $handle ".param $name=$value"

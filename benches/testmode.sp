@@ -5,20 +5,12 @@
 .param enable=40u
 .include benches/stimulus.inc
 
-* assemblies and the undrawn leaves; ota1 comes from signoff
+* assemblies
 .include spice/integrator1.spice
 .include spice/integrator2.spice
 .include spice/adder.spice
 .include spice/modulator.spice
 .include spice/blendsm.spice
-.include build/netlist/bias.spice
-.include build/netlist/ota2.spice
-.include build/netlist/comparator.spice
-.include build/netlist/clockgen.spice
-.include build/netlist/switch.spice
-.include build/netlist/switch_wide.spice
-.include build/netlist/trim.spice
-.include build/netlist/levelshift.spice
 
 * The comparator regenerates at edges that no source marks, so the truncation error is
 * held as tight as in the dc deck, to avoid lost decisions.
