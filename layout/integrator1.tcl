@@ -352,10 +352,10 @@ foreach device $row {
 }
 # Shorted dummies at the row's end. Magic's netlister gives a net's whole diffusion area to
 # the first terminal it meets on that net with no area of its own, as a device with both
-# ends on one net has. The first one met must be one of these, not the dummy finger of
-# ota1's input pair, whose body is sum; the order follows a hash of the places, and the
-# 0.6 um shift is the one that puts a dummy here first. Check the extracted netlist after
-# any change (grep "vss vss vss").
+# ends on one net has. These must stay the only such devices on vss, or at least the first
+# met, so that the area lands on a junction with no bias and not on one whose body is sum.
+# The order follows a hash of the places, and the 0.6 um shift puts one of these first.
+# Check the extracted netlist after any change (grep "vss vss vss").
 set x [expr {$x + 0.6}]
 foreach name {Mabsorb0 Mabsorb1 Mabsorb2} {
     set x [expr {[wire $name nfet_01v8_lvt 1 0.5 vss vss vss $x] + $gap}]

@@ -142,9 +142,32 @@ proc gatetie {name side k} {
     rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + $inward * 0.45}] [expr {$y + 0.115}]
 }
 
+# An input pair dummy is kept as poly on field tied to its p-well, off the source column by
+# the poly to diffusion spacing. A dummy finger's own diffusion column would be vss
+# n-diffusion in an input's p-well, forward-biased by vcm.
+proc fieldDummy {name k} {
+    lassign [geometry $name] cx cy w l nf pitch
+    flatten -doinplace $name
+    set outward [expr {$k == 0 ? -1 : 1}]
+    set xf [finger $name $k]
+    set inner [expr {$xf - $outward * $l / 2.0}]
+    set far [expr {[column $name [expr {$k == 0 ? 0 : $nf}]] + $outward * 0.16}]
+    set reach [expr {$w / 2.0 + 0.45}]
+    box [u [expr {min($inner, $far)}]] [u [expr {$cy - $reach}]] \
+        [u [expr {max($inner, $far)}]] [u [expr {$cy + $reach}]]
+    erase ndiff,ndiffc,nmoslvt,poly,polycont,locali,viali,metal1
+
+    set xd [expr {$xf + $outward * 0.075}]
+    rect poly [expr {$xd - $l / 2.0}] [expr {$cy - $w / 2.0 - 0.44}] [expr {$xd + $l / 2.0}] [expr {$cy + $w / 2.0 + 0.44}]
+    set y [gaterow $name top]
+    rect li [expr {$xd - 0.25}] [expr {$y - 0.085}] [expr {$xd + 0.25}] [expr {$y + 0.085}]
+    rect pc [expr {$xd - 0.085}] [expr {$y - 0.085}] [expr {$xd + 0.085}] [expr {$y + 0.085}]
+    rect li [expr {$xd - 0.1}] $y [expr {$xd + 0.1}] [ringrow $name top]
+}
+
 # P row falls on metal 3, N row rises on metal 4, supplies leave on metal 3 away from the channel
 # A fall that passes a track where a rise lands must stay 0.7 um clear of the landing, which is why
-# MBR takes its body on the other side and M1a lifts x off a lengthened strap.
+# MBR takes its body on the other side and M2a lifts its drain off a lengthened strap.
 proc fall {x y net {fromMetal1 ""}} {
     global track
     if {$fromMetal1 ne ""} {via1 $x $y h}
@@ -236,9 +259,9 @@ set dnwStart [expr {[fet M56 nfet_01v8_lvt 12 2 8 $x $nTop top viagb] + 3.0}]
 set islandTop [expr {$nTop - 2.4}]
 set x [expr {$dnwStart + 2.0}]
 set x [expr {[fet M7 nfet_01v8_lvt 1.725 1.5 2 $x $islandTop top viagt] + $gap}]
-set x [expr {[fet M1a nfet_01v8_lvt 7 4 2 $x $islandTop top viagt] + $gap}]
-set x [expr {[fet M2 nfet_01v8_lvt 7 4 2 $x $islandTop top viagt] + $gap}]
-set x [expr {[fet M1b nfet_01v8_lvt 7 4 2 $x $islandTop top viagt] + $gap}]
+set x [expr {[fet M2a nfet_01v8_lvt 7 4 2 $x $islandTop top viagt] + $gap}]
+set x [expr {[fet M1 nfet_01v8_lvt 7 4 2 $x $islandTop top viagt] + $gap}]
+set x [expr {[fet M2b nfet_01v8_lvt 7 4 2 $x $islandTop top viagt] + $gap}]
 set x [expr {[fet M1r nfet_01v8_lvt 7 4 1 $x $islandTop top viagt] + $gap}]
 set x [fet M9 nfet_01v8_lvt 1.725 1.5 18 $x $islandTop top viagt]
 set dnwEnd [expr {$x + 2.0}]
@@ -253,11 +276,13 @@ set vssRail [expr {$dnwBottom - 1.4}]
 # deep n-well, its n-well ring and fill with holes for the p-wells, tap to vdd
 rect dnwell $dnwStart $dnwBottom $dnwEnd [expr {$nTop - 0.4}]
 rect nwell [expr {$dnwStart - 0.4}] [expr {$dnwBottom - 0.4}] [expr {$dnwEnd + 0.4}] $nTop
-foreach name {M7 M1a M2 M1b M1r M9} {
+foreach name {M7 M2a M1 M2b M1r M9} {
     lassign $dev($name) x0 y0 x1 y1
     box [u $x0] [u $y0] [u $x1] [u $y1]
     erase nwell
 }
+fieldDummy M2a 0
+fieldDummy M2b 1
 set tapY [expr {$nTop - 1.4}]
 set tapLeft [expr {$dnwStart + 0.6}]
 set tapRight [expr {$dnwEnd - 0.6}]
@@ -284,28 +309,28 @@ rise [column M7 0] $refStrap ref
 rise [finger M7 0] [gatebar M7 top 0 1] vbn m1
 jumper [column M7 2] [ringrow M7 top] $refStrap
 
-# the input pair, dummy M1a finger 0, M1b finger 1, both tied to vss
-lassign [geometry M1a] cx
-supply [column M1a 0] [strap M1a -2.0 {0 1}] $vssRail
-set xStrap [strap M1a 2.0 {2}]
-rect m2 [expr {[column M1a 2] - 1.2}] [expr {$xStrap - 0.15}] [column M1a 2] [expr {$xStrap + 0.15}]
-rise [expr {[column M1a 2] - 1.0}] $xStrap x
-gatetie M1a top 0
-rise [finger M1a 1] [gaterow M1a top] vbn m1
-rise [expr {$cx - 2.0}] [ringrow M1a top] inn m1
+# the input pair, inp outside with dummy poly, inn in the middle
+# inn takes the middle well, where its vss column lies between two gates. An end column's
+# field edge is a sidewall junction, and in inn's well vcm forward-biases it.
+lassign [geometry M2a] cx
+supply [column M2a 1] [strap M2a -2.0 {1}] $vssRail
+set drainStrap [strap M2a 2.0 {2}]
+rect m2 [expr {[column M2a 2] - 1.2}] [expr {$drainStrap - 0.15}] [column M2a 2] [expr {$drainStrap + 0.15}]
+rise [expr {[column M2a 2] - 1.0}] $drainStrap first
+rise [finger M2a 1] [gaterow M2a top] vbn m1
+rise [expr {$cx - 2.0}] [ringrow M2a top] inp m1
 
-lassign [geometry M2] cx
-supply [column M2 1] [strap M2 -2.0 {1}] $vssRail
-rise [column M2 0] [strap M2 2.0 {0 2}] first
-rise [finger M2 1] [gatebar M2 top 0 1] vbn m1
-rise [expr {$cx - 2.0}] [ringrow M2 top] inp m1
+lassign [geometry M1] cx
+supply [column M1 1] [strap M1 -2.0 {1}] $vssRail
+rise [column M1 0] [strap M1 2.0 {0 2}] x
+rise [finger M1 1] [gatebar M1 top 0 1] vbn m1
+rise [expr {$cx - 2.0}] [ringrow M1 top] inn m1
 
-lassign [geometry M1b] cx
-supply [column M1b 2] [strap M1b -2.0 {1 2}] $vssRail
-rise [column M1b 0] [strap M1b 2.0 {0}] x
-gatetie M1b top 2
-rise [finger M1b 0] [gaterow M1b top] vbn m1
-rise [expr {$cx + 2.0}] [ringrow M1b top] inn m1
+lassign [geometry M2b] cx
+supply [column M2b 1] [strap M2b -2.0 {1}] $vssRail
+rise [column M2b 0] [strap M2b 2.0 {0}] first
+rise [finger M2b 0] [gaterow M2b top] vbn m1
+rise [expr {$cx + 2.0}] [ringrow M2b top] inp m1
 
 lassign [geometry M1r] cx
 supply [column M1r 0] [strap M1r -2.0 {0}] $vssRail
