@@ -8,6 +8,11 @@
 * only a break at the output takes in both paths. A DC servo through a 1e12 H
 * inductor sets the output at mid-rail and does not act above a fraction of a hertz.
 
+* The operating point can take more than ngspice's default 100 Newton steps at ss_cold,
+* and 500 were not enough for every device order of ota1's extraction. A failed one falls
+* back to a transient one that leaves the servos unsettled and the figures wrong.
+.option itl1=2000
+
 .include spice/adder.spice
 
 Vsupply vdd 0 {vdd}
