@@ -89,11 +89,13 @@ Layout
 ota1 is drawn by layout/ota1.tcl, a Magic Tcl script that places the kit's device generators and wires them
 (``make layout``). The PMOS row sits under the vdd rail and the NMOS row over the vss rail, with one metal-2 track
 per net in the channel between them and both MIM capacitors to the right. The input pair is common-centroid
-(A B B A) in one deep n-well, each body in a p-well of its own, with dummies at the ends. The mirror's fingers run
-x, first, first, x, and the error amplifier's eight units run A F A R F A F A, each in its own n-well. The cell is
-8270 um^2. ``signoff run signoff/core.toml`` passes DRC (Magic and KLayout), LVS against the schematic without its
-wire estimates, and the CMRR rows on the extracted netlist (capacitance only), with ota1's bias built from kit
-devices in the bench.
+(A B B A) in one deep n-well. inp's fingers sit in the two outer p-wells, each with a dummy poly on field tied to
+its well, and inn's two fingers share the middle p-well and one vss column, so the summing node's well holds no
+field edge of vss diffusion (failure note on the summing-node junction area). The mirror's fingers run x, first,
+first, x, and the error amplifier's eight units run A F A R F A F A, each in its own n-well. The cell is 8270 um^2.
+``signoff run signoff/core.toml`` at commit 3f8779a passes DRC (Magic and KLayout), LVS against the schematic
+without its wire estimates, and the CMRR rows on the extracted netlist (capacitance only), with ota1's bias built
+from kit devices in the bench. The extracted rows in the table under Characteristics are from that run.
 
 .. image:: ota1-layout.png
 
@@ -115,19 +117,18 @@ at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2.
 row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on the
 summing-node junction area).
 
-``signoff run signoff/core.toml`` at commit 807f282 passes Magic's and KLayout's DRC and LVS against
-spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1960 fF
-of wiring) meets the junction offset row with 0.016, 0.009 and 0.49 mV at tt, ss_cold and ff_hot. On the schematic
-the same bench gives 0.005, 0.002 and 0.17 mV. The difference is ota1's input-pair dummy fingers, whose vss
-diffusions sit in the summing node's p-well and are forward-biased by vcm. Setting their junction areas to zero in
-the extracted netlist gives 0.16 mV at ff_hot. The bench builds the bias block from kit devices at its sizes,
+``signoff run signoff/core.toml`` at commit 3f8779a passes Magic's and KLayout's DRC and LVS against
+spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1950 fF
+of wiring) meets the junction offset row with 0.004, 0.002 and 0.15 mV at tt, ss_cold and ff_hot. On the schematic
+the same bench gives 0.005, 0.002 and 0.17 mV. The bench builds the bias block from kit devices at its sizes,
 because the bias block is not drawn.
 
 The extraction puts 303 fF between sum and x1 and 75 fF between top and bottom, the same 0.24 fF beside each unit
-of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. sum has 57 fF to vss and 16 fF to top, and the boosted gate lines couple
+of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. sum has 51 fF to vss and 16 fF to top, and the boosted gate lines couple
 less than 1 fF into top or sum. The settling bench on the extracted integrator, run by hand at tt with
-``signoff sim signoff/core.toml settling --corner tt``, gives 0.084% against 0.1%, where the schematic gives 0.36%.
-It is not a row of the configuration, and ss_cold and ff_hot were not run on the layout.
+``signoff sim signoff/core.toml settling --corner tt`` at 3f8779a, gives 0.13% against 0.1%, where the schematic
+gives 0.36%. The same run on the layout of 085eb51, with the input pair's old dummy fingers, gave 0.084%. It is not
+a row of the configuration, and ss_cold and ff_hot were not run on the layout.
 
 .. image:: integrator1-layout.png
 
@@ -253,13 +254,13 @@ Characteristics
      - cmrr
    * - DC CMRR of ota1, extracted layout, dB
      - 30
-     - 51.6
-     - 43.9
-     - 35.1
+     - 51.5
+     - 45.4
+     - 34.8
      - ota1's cmrr
    * - DC CMRR of ota1, extracted layout, 8 mismatch samples, dB
      - 30 (stretch)
-     - 33.4 to 71.8
+     - 31.7 to 54.8
      -
      -
      - ota1's cmrr
@@ -277,9 +278,9 @@ Characteristics
      - junction
    * - Junction offset at the summing node, extracted integrator1, mV
      - 0.5
-     - 0.016
-     - 0.009
-     - 0.49
+     - 0.004
+     - 0.002
+     - 0.15
      - core's junction
    * - Non-overlap of the boosted phases, ns
      - 100 to 500
