@@ -19,7 +19,7 @@ build/netlist/%.spice: xschem/%.sch xschemrc
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist from $<"; exit 1; }
 
 # clockgen's netlist carries the cells it instances
-CLOCKGEN_CELLS := tripler starved guard nand4 nand2 nor2 inverter
+CLOCKGEN_CELLS := tripler starved guard ready nand4 nand2 nor2 inverter
 build/netlist/clockgen.spice: $(foreach cell,$(CLOCKGEN_CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 
 # the test-mode controller for ngspice's d_cosim, with the Icarus that matches ngspice's libvvp

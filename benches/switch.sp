@@ -21,7 +21,7 @@ Vbit bit 0 {vdd}
 Vtest test_en 0 0
 
 Xclockgen clk vbn bit 0 p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst cmp_clk
-+ vdd 0 clockgen
++ rst_bst vdd 0 clockgen
 
 * The Cs1 bottom plate samples vin = 0 in phase 1 and is pulled to vdd by the DAC switch
 * in phase 2, with the far plate at VDD.
@@ -48,6 +48,10 @@ Xp2_small4 p2_bst 0 0 0 switch
 Xp2_small5 p2_bst 0 0 0 switch
 Xp2_small6 p2_bst 0 0 0 switch
 Xdlo_wide dlo_bst 0 0 0 switch_wide
+Xrst_wide rst_bst 0 0 0 switch_wide
+Xrst_small1 rst_bst 0 0 0 switch
+Xrst_small2 rst_bst 0 0 0 switch
+Xrst_small3 rst_bst 0 0 0 switch
 * wiring estimate, 5 fF a line and 1 fF a switch
 Cwire_p1e p1e_bst 0 7f
 Cwire_p1in p1in_bst 0 7f
@@ -57,6 +61,7 @@ Cwire_p2e p2e_bst 0 7f
 Cwire_p2 p2_bst 0 11f
 Cwire_dhi dhi_bst 0 6f
 Cwire_dlo dlo_bst 0 6f
+Cwire_rst rst_bst 0 9f
 
 * logic loads: trim plate drivers on p1 and p2, the comparator clock input
 Cp1 p1 0 10f

@@ -1,5 +1,5 @@
 * integrator2: second delaying integrator, a2 = Cs2/Cf2 = 1/4
-.subckt integrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd vss
+.subckt integrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst rst_bst vbn vbp vdd vss
 
 * Cs2 is 76 units (0.20 pF) for a2 = 1/4, which halves the swing of x2 against
 * a2 = 1/2. The loop equations keep x2 within -0.05 to +0.19 FS at +-0.75 FS.
@@ -15,6 +15,10 @@ Xsample p1e_bst top vcm vss switch
 Xtransfer p2e_bst top sum vss switch
 
 Xota vcm sum x2 vbn vbp vdd vss ota2
+
+* start-up reset to mid-rail, as in integrator1; ota2 drives half the current, so small switches
+Xreset_out rst_bst x2 vref vss switch
+Xreset_sum rst_bst sum vcm vss switch
 
 * wiring estimates, not extracted
 Cwire_top top vss 10f

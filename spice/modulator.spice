@@ -5,11 +5,11 @@
 Xbias ibias vbn vbp vcm vdd vss vbnc bias
 
 Xclock clk vbnc bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
-+ cmp_clk vdd vss clockgen
++ cmp_clk rst_bst vdd vss clockgen
 
-Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
+Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2 rst_bst
 + t0 t1 t2 t3 t4 t5 vbn vbp vdd vss integrator1
-Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd vss integrator2
+Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst rst_bst vbn vbp vdd vss integrator2
 
 Xadder vin vref x1 x2 sum reference p1in_bst p1ref_bst p1_bst p2_bst vdd vss adder
 Xcomparator sum reference cmp_clk bit vdd vss comparator
@@ -23,5 +23,6 @@ Cwire_p2e p2e_bst vss 7f
 Cwire_p2 p2_bst vss 11f
 Cwire_dhi dhi_bst vss 6f
 Cwire_dlo dlo_bst vss 6f
+Cwire_rst rst_bst vss 9f
 Cwire_cmp_clk cmp_clk vss 5f
 .ends modulator

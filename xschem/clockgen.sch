@@ -12,6 +12,47 @@ T {Clock input} -520 -160 0 0 0.3 0.3 {}
 T {Phase 1} -160 -480 0 0 0.3 0.3 {}
 T {Phase 2} -160 140 0 0 0.3 0.3 {}
 T {Selects} -520 760 0 0 0.3 0.3 {}
+T {Start-up hold} -520 -500 0 0 0.3 0.3 {}
+T {Ramp clamps} 1560 20 0 0 0.3 0.3 {}
+T {Below about 0.3 V at the fast process the triplers' outputs drift up towards vdd whatever their inputs,
+because leakage outruns the logic. The clamps hold every line at ground until ready rises,
+and the phase holds keep the lines low from there to the first clock edge. An lvt W=6 clamp sinks about 37 nA at 0.26 V and 70 C, against the
+6 nA with which a W=1 trial left p2_bst at 0.24 V. Off, it leaks about 0.1 nA from a line that sits on
+its tripler's 0.4 pF second capacitor, so the boosted level droops by about 1 mV in a phase.} 1560 60 0 0 0.2 0.2 {}
+T {Both phases stay off from the supply ramp until the bias current is up, so no switch
+closes while the lines are undefined. The integrators are then reset to vref for two phase-1
+pulses, so the loop starts from the state it holds in steady operation.} -520 -470 0 0 0.2 0.2 {}
+C {ready.sym} -360 -320 0 0 {name=xready}
+C {lab_pin.sym} -360 -400 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} -360 -240 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} -430 -360 0 0 {name=l127 lab=clk}
+C {lab_pin.sym} -430 -340 0 0 {name=l128 lab=clk_b}
+C {lab_pin.sym} -430 -320 0 0 {name=l129 lab=p1}
+C {lab_pin.sym} -430 -300 0 0 {name=l143 lab=p2_b}
+C {lab_pin.sym} -430 -280 0 0 {name=l130 lab=vbn}
+C {lab_pin.sym} -290 -340 0 1 {name=l131 lab=hold1}
+C {lab_pin.sym} -290 -320 0 1 {name=l132 lab=hold2}
+C {lab_pin.sym} -290 -300 0 1 {name=l133 lab=reset}
+C {lab_pin.sym} -290 -280 0 1 {name=l144 lab=clamp}
+N 640 1540 600 1540 {lab=p1}
+N 640 1580 600 1580 {lab=reset}
+N 760 1560 1120 1560 {lab=rst_b}
+N 1280 1540 1400 1540 {lab=rst_bst}
+N 1280 1580 1320 1580 {lab=rst_bst_gate}
+C {lab_pin.sym} 600 1540 0 0 {name=l134 lab=p1}
+C {lab_pin.sym} 600 1580 0 0 {name=l135 lab=reset}
+C {lab_wire.sym} 840 1560 0 0 {name=l136 lab=rst_b}
+C {lab_pin.sym} 1320 1580 0 1 {name=l137 lab=rst_bst_gate}
+C {nand2.sym} 700 1560 0 0 {name=xrst_b}
+C {lab_pin.sym} 700 1510 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} 700 1610 0 0 {name=l139 lab=vss}
+T {same gate as the p1in select, so the
+reset line keeps the p1 lines' gaps} 560 1640 0 0 0.2 0.2 {}
+C {tripler.sym} 1200 1560 0 0 {name=xrst_bst cap=15}
+C {lab_pin.sym} 1200 1500 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 1200 1620 0 0 {name=l141 lab=vss}
+T {cap=15 as on p2_bst: the reset line carries one
+wide and three small switches (7 um of gate)} 1120 1650 0 0 0.2 0.2 {}
 T {Comparator clock} 800 -140 0 0 0.3 0.3 {}
 T {The comparator evaluates only between the early and late ends of phase 1.
 Left in evaluation through phase 2, its latch lost its state once the adder's plates opened.
@@ -22,12 +63,11 @@ T {Boosters} 1120 -600 0 0 0.3 0.3 {}
 N -520 0 -380 0 {lab=clk}
 N -300 0 -240 0 {lab=clk_b}
 N -240 0 -240 -100 {lab=clk_b}
-N -240 -100 -200 -100 {lab=clk_b}
-N -240 0 -240 345 {lab=clk_b}
-N -240 345 -60 345 {lab=clk_b}
-N -120 -100 -90 -100 {lab=clk_buf}
-N -90 -100 -90 -255 {lab=clk_buf}
-N -90 -255 -60 -255 {lab=clk_buf}
+N -240 -100 -210 -100 {lab=clk_b}
+N -90 420 -90 345 {lab=p2_enable}
+N -90 345 -60 345 {lab=p2_enable}
+N -90 -80 -90 -255 {lab=p1_enable}
+N -90 -255 -60 -255 {lab=p1_enable}
 N -60 -345 -120 -345 {lab=p2_bst_gate}
 N -60 -315 -120 -315 {lab=p2_clear}
 N -60 -285 -120 -285 {lab=p2e_bst_gate}
@@ -125,10 +165,12 @@ C {opin.sym} 1400 1000 0 0 {name=p12 lab=p1ref_bst}
 C {opin.sym} 1400 1180 0 0 {name=p13 lab=dhi_bst}
 C {opin.sym} 1400 1360 0 0 {name=p14 lab=dlo_bst}
 C {opin.sym} 1400 -60 0 0 {name=p15 lab=cmp_clk}
+C {opin.sym} 1400 1540 0 0 {name=p18 lab=rst_bst}
 C {iopin.sym} -520 -640 0 1 {name=p16 lab=vdd}
 C {iopin.sym} -520 -600 0 1 {name=p17 lab=vss}
-C {lab_wire.sym} -200 345 0 0 {name=l1 lab=clk_b}
-C {lab_wire.sym} -90 -180 0 0 {name=l47 lab=clk_buf}
+C {lab_wire.sym} -90 390 0 0 {name=l1 lab=p2_enable}
+C {lab_wire.sym} -240 -50 0 0 {name=l142 lab=clk_b}
+C {lab_wire.sym} -90 -180 0 0 {name=l47 lab=p1_enable}
 C {lab_wire.sym} 480 -210 0 0 {name=l48 lab=p1_late}
 C {lab_wire.sym} 480 390 0 0 {name=l49 lab=p2_late}
 C {lab_pin.sym} -120 -345 0 0 {name=l2 lab=p2_bst_gate}
@@ -176,9 +218,18 @@ C {lab_pin.sym} 1320 1400 0 1 {name=l46 lab=dlo_bst_gate}
 C {inverter.sym} -340 0 0 0 {name=xclk_b wn=4 wp=1 lp=0.42}
 C {lab_pin.sym} -340 -40 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} -340 40 0 0 {name=l51 lab=vss}
-C {inverter.sym} -160 -100 0 0 {name=xclk_buf wn=4 wp=1 lp=0.42}
-C {lab_pin.sym} -160 -140 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} -160 -60 0 0 {name=l53 lab=vss}
+C {nor2.sym} -150 -80 0 0 {name=xp1_enable wn=4 wp=2}
+C {lab_pin.sym} -150 -130 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} -150 -30 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} -210 -60 0 0 {name=l120 lab=hold1}
+T {wn=4 as the clock inverter it replaces;
+wp=2 each, so the series pair pulls
+up about as hard as that inverter's PMOS} -250 -20 0 0 0.2 0.2 {}
+C {nor2.sym} -150 420 0 0 {name=xp2_enable wn=4 wp=2}
+C {lab_pin.sym} -150 370 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} -150 470 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} -210 400 0 0 {name=l123 lab=clk}
+C {lab_pin.sym} -210 440 0 0 {name=l124 lab=hold2}
 C {nand4.sym} 0 -300 0 0 {name=xp1e_b}
 C {lab_pin.sym} 0 -380 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 0 -220 0 0 {name=l55 lab=vss}
@@ -298,3 +349,165 @@ C {nor2.sym} 1100 -60 0 0 {name=xcmp_clk wn=1 wp=4}
 C {lab_pin.sym} 1100 -110 0 0 {name=l102 lab=vdd}
 C {lab_pin.sym} 1100 -10 0 0 {name=l103 lab=vss}
 C {lab_wire.sym} 1000 -20 0 0 {name=l107 lab=cmp_en_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=Mclamp_p1e
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 270 0 1 {name=l150 lab=p1e_bst}
+C {lab_pin.sym} 1580 300 0 0 {name=l151 lab=clamp}
+C {lab_pin.sym} 1620 300 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 1620 330 0 1 {name=l153 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 420 0 0 {name=Mclamp_p1
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 390 0 1 {name=l154 lab=p1_bst}
+C {lab_pin.sym} 1580 420 0 0 {name=l155 lab=clamp}
+C {lab_pin.sym} 1620 420 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 1620 450 0 1 {name=l157 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 540 0 0 {name=Mclamp_p1in
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 510 0 1 {name=l158 lab=p1in_bst}
+C {lab_pin.sym} 1580 540 0 0 {name=l159 lab=clamp}
+C {lab_pin.sym} 1620 540 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 1620 570 0 1 {name=l161 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 660 0 0 {name=Mclamp_p1ref
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 630 0 1 {name=l162 lab=p1ref_bst}
+C {lab_pin.sym} 1580 660 0 0 {name=l163 lab=clamp}
+C {lab_pin.sym} 1620 660 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 1620 690 0 1 {name=l165 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 780 0 0 {name=Mclamp_rst
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 750 0 1 {name=l166 lab=rst_bst}
+C {lab_pin.sym} 1580 780 0 0 {name=l167 lab=clamp}
+C {lab_pin.sym} 1620 780 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 1620 810 0 1 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 300 0 0 {name=Mclamp_p2e
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 270 0 1 {name=l170 lab=p2e_bst}
+C {lab_pin.sym} 1780 300 0 0 {name=l171 lab=clamp}
+C {lab_pin.sym} 1820 300 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 1820 330 0 1 {name=l173 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 420 0 0 {name=Mclamp_p2
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 390 0 1 {name=l174 lab=p2_bst}
+C {lab_pin.sym} 1780 420 0 0 {name=l175 lab=clamp}
+C {lab_pin.sym} 1820 420 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1820 450 0 1 {name=l177 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 540 0 0 {name=Mclamp_dhi
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 510 0 1 {name=l178 lab=dhi_bst}
+C {lab_pin.sym} 1780 540 0 0 {name=l179 lab=clamp}
+C {lab_pin.sym} 1820 540 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 1820 570 0 1 {name=l181 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 660 0 0 {name=Mclamp_dlo
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 630 0 1 {name=l182 lab=dlo_bst}
+C {lab_pin.sym} 1780 660 0 0 {name=l183 lab=clamp}
+C {lab_pin.sym} 1820 660 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 1820 690 0 1 {name=l185 lab=vss}
