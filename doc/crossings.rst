@@ -99,10 +99,8 @@ testmode and trim benches were not run at these corners. Misses are in bold.
 
 Three misses stood in ``signoff/pending`` after that run. The first two, a short non-overlap at ff_hot_low and a
 long one at ss_cold_high, are met since the clock generator's guard was redrawn and vbnc was tied to vbn (the
-section below). The third remains:
-
-- During the supply ramp at the fast process both phases' lines sit near half of VDD together, for 1.2 us at
-  0.45 V and 150 ns at 0.55 V with slow passives, before the clock starts.
+section below). The third, both phases' lines near half of VDD together during the supply ramp at the fast process
+(1.2 us at 0.45 V and 150 ns at 0.55 V with slow passives), is met since the start-up hold (the last section).
 
 ota1's CMRR at the fast process and the low supply was 25.4 dB before the mirror gates moved to the replica line;
 it is now 38.2 dB, and the comparator's 297 ns at ss_cold_rc_low is within its 300 ns, with 3 ns to spare.
@@ -173,3 +171,80 @@ each corner. The failure note on non-overlap tracking has the analysis and the a
      - 2.44
      - 1.53
      - 21.7
+
+Clock generator with the start-up hold
+--------------------------------------
+
+Below about 0.3 V at the fast process every tripler's output drifts up to about 0.9 VDD whatever its input, which
+was the overlap during the ramp. A W=6 clamp on each boosted line now holds it at ground until the ready detector
+sees the bias current, and the phase holds keep the lines low from there to the first clock edge after it (failure
+note on the start-up hold). The figures below come from ``signoff sim`` of the clockgen bench on the schematic
+netlists of commit ae85042, once at each corner. The bench now runs at trtol = 1, and its rails-settled figure now
+counts from the end of the hold, so it is later than before at tt and the slow corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Non-overlap, ns (100 to 500)
+     - Early gap, ns (20 or more)
+     - Boost ratio, VDD (2 or more)
+     - Boost peak, V (1.8 or less)
+     - Rails settled, us (200 or less)
+     - Overlap during the ramp, ns
+   * - tt
+     - 286 to 303
+     - 152
+     - 2.49
+     - 1.41
+     - 49.1
+     - 0
+   * - ss_cold
+     - 261 to 328
+     - 512
+     - 2.55
+     - 1.29
+     - 84.2
+     - 0
+   * - ff_hot
+     - 227 to 240
+     - 82
+     - 2.17
+     - 1.43
+     - 21.7
+     - 0
+   * - ff_hot_low
+     - 172 to 179
+     - 82
+     - 2.14
+     - 1.17
+     - 21.7
+     - 0
+   * - ff_hot_rc_high
+     - 259 to 275
+     - 95
+     - 2.32
+     - 1.50
+     - 21.7
+     - 0
+   * - ss_cold_rc_low
+     - 204 to 262
+     - 486
+     - 2.46
+     - 1.25
+     - 68.6
+     - 0
+   * - ss_cold_high
+     - 334 to 403
+     - 231
+     - 2.55
+     - 1.57
+     - 84.2
+     - 0
+   * - ff_cold
+     - 229 to 250
+     - 115
+     - 2.41
+     - 1.52
+     - 37.4
+     - 0

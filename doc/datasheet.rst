@@ -38,6 +38,15 @@ Both integrators have a gain of 1/4 a cycle (Cs1 312 units against Cf1 1248, Cs2
 weights the noise transfer is (1 - z^-1)^2, and in the loop equations x2 stays within -0.05 FS to +0.19 FS of
 mid-rail for inputs up to ±0.75 FS, which leaves the second OTA well inside its output range.
 
+At power-up the clock generator holds both phases off. A small ready detector inside it lets a timer capacitor ride
+up with vdd and discharges it through a 1/80 copy of the vbn diode, so ready rises only once the bias current flows
+(about 35 us after the start of the ramp at tt). Until then a clamp holds every boosted line at ground, because
+below about 0.3 V at the fast process the triplers' outputs drift up on their own. Latches then start phase 1 at a
+rising clock edge and phase 2 at a falling one. For the first two phase-1 pulses a reset line closes a switch from
+each integrator's output to vref and one from its summing node to vcm, so Cf1 and Cf2 hold vref - vcm and the loop
+starts from mid-rail, where it sits in steady operation. The reset lets go in the following phase 2. The detector
+draws only leakage once ready has risen.
+
 In test mode (test_en high) Cs1 and the adder's input branch take vref in place of vin. The controller waits 32
 cycles after its synchronised enable, counts ones over the next 256 rising clock edges, latches the 9-bit count and
 raises done. The trim code is 32 - round(1.21875 (count - 128)), clamped to 0 to 63, because one count is VDD/256
@@ -156,11 +165,11 @@ Characteristics
      - 43.7
      - 1.0
      - dc
-   * - Start-up at -0.5, 0, +0.5 FS, us
+   * - Start-up at -0.5, 0, +0.5 FS, us (signoff sim at ae85042, with the start-up hold)
      - 200
-     - 100, 123, 256 (misses at +0.5)
-     - 186, 131, 178
-     - 84, 69, 162
+     - 45.2, 45.2, 45.2
+     - 92.0, 92.0, 84.2
+     - 21.7, 21.7, 21.7
      - dc
    * - Run time of a 288-cycle dc run, up to 16 runs on 8 cores, s
      - 120
@@ -319,12 +328,12 @@ Known limits
 The first integrator's phase-2 step misses 0.1% at tt and ss_cold (0.36% and 0.98%). Two slow tails follow the fast
 settling, one from the bias lines that the transfer kicks and one from the amplifier's own loop, and they partly
 cancel by different amounts at each corner, so neither a larger mirror capacitor nor more bias decoupling has
-removed the error. Start-up after the supply ramp takes 256 us at tt with +0.5 FS against 200 us, because both
-integrators start near the lower rail and the loop overloads for tens of cycles; where the miss lands moves with the
-start. A 288-cycle dc run takes ten times its 2-minute budget, because the eight clock triplers hold most of the
-devices and the comparator needs a tight time step. The phases are not yet held off during the supply ramp, and
-ota1's replica stack leaves a device out of saturation at the ends of the range. These rows and items stand in
-``signoff/pending`` with their figures, and doc/failures and the design review explain them.
+removed the error. A 288-cycle dc run takes ten times its 2-minute budget, because the nine clock triplers hold
+most of the devices and the comparator needs a tight time step. ota1's replica stack leaves a device out of
+saturation at the ends of the range, and the offset at ff_hot (about -2.1 counts) sits at the edge of the density
+row, so with the start-up hold the raw count at 0 FS fell from 126 to 125 (2.34% of FS, signoff sim at ae85042) with
+an unchanged boundary-corrected count of 125.86. These rows and items stand in ``signoff/pending`` with their figures, and
+doc/failures and the design review explain them.
 
 Every whole-modulator bench runs at trtol = 1. At ngspice's default the solver steps across the comparator's
 regeneration, which no source edge marks, and loses decisions (6 in 68 cycles at +0.75 FS, some with 160 mV at

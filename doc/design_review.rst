@@ -161,8 +161,10 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - The dc bench at every corner, with the measurement's tests. On the schematic (signoff sim at 214e39a)
        the latest start-up was 178 us at ss_cold, +0.5 FS. With the wiring estimates (signoff sim at bc19774)
        it was 217 us there, from a loop overload after power-up (see the failure note on it). After the clock
-       generator's tracking guard (77b97cb) the miss moved to tt at +0.5 FS, 256 us, and the row stands in the
-       pending list.
+       generator's tracking guard (77b97cb) the miss moved to tt at +0.5 FS, 256 us. Since the start-up hold
+       (ae85042), which resets both integrators to vref for two phase-1 pulses once the bias current is up, the
+       nine points give 45.2 us at tt, 84.2 us to 92.0 us at ss_cold and 21.7 us at ff_hot (signoff sim on the
+       schematic, failure note on the start-up hold).
    * - F5
      - A settling tail of about 2 us left 1.2% at tt; vbn and vbp rippled by 24 mV and 36 mV, and vbp was still
        25 mV off at the start of the transfer.
@@ -188,10 +190,11 @@ stands in the whole run at the commit that last edited this table (schematic fig
      - ``make crossings`` now runs all five crossings. Each non-overlap guard is a cell of its own whose ramp
        starts from a clean edge and whose sense inverter drives the NAND4 directly, on vbnc from the bias block,
        so the gap now spans 146 ns to 431 ns over the three corners and five crossings (clockgen bench at
-       f6032bc, failure note on the non-overlap tracking). The phases are not yet held off until the boosted
-       rail and the bias are up.
-     - The crossings page records each bench at each crossing; the start-up overlap stands in the pending
-       list.
+       f6032bc, failure note on the non-overlap tracking). Since ae85042 a ready detector holds the phases until
+       the bias current is up and clamps every boosted line through the ramp, so no line of either phase passes
+       half of VDD during the ramp at any of the three corners and five crossings.
+     - The crossings page records each bench at each crossing, and the clockgen bench's overlap figure at
+       each.
    * - F7
      - ota1 was written from a device list as 183 symbols and 140 labels with no wire.
      - Schematics unreadable
