@@ -46,10 +46,10 @@ C {lab_pin.sym} 680 140 0 0 {name=l101 lab=vss}
 T {drives the ramp clamps, so their
 gate kicks never reach a latch} 620 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 -100 0 0 {name=C1 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {16 x 16 um, about 530 fF: its 24 nA of
-ramp current outruns the copy, so the node
-follows vdd up, and the copy then takes it
-to the trip point in about 45 us at tt} 60 -150 0 0 0.2 0.2 {}
+T {16 x 16 um, about 530 fF: the ramp pushes
+24 nA through it, so at tt and ss the node
+follows vdd up; ready rose 37 us after the
+start of the ramp at tt} 60 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 40 0 0 {name=Mcopy
 L=8
 W=0.5
@@ -65,8 +65,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 40 0 1 {name=l3 lab=vss}
-T {1/80 of the W=5 L=1 vbn diode, about
-2.4 nA at tt and 7 nA at ff, 0.45 V, 70 C;
+T {1/80 of the W=5 L=1 vbn diode by size;
 L=8 keeps DIBL from moving the ratio} 40 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 40 0 0 {name=Mfeedback
 L=0.5
