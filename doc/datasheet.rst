@@ -44,8 +44,8 @@ up with vdd and discharges it through a 1/80 copy of the vbn diode, so ready ris
 at ground, because below about 0.3 V at the fast process the triplers' outputs drift up on their own. Latches then
 start phase 1 at a rising clock edge and phase 2 at a falling one. For the first two phase-1 pulses a reset line
 closes a switch from each integrator's output to vref and one from its summing node to vcm, so Cf1 and Cf2 hold vref
-- vcm and the loop starts from mid-rail, where it sits in steady operation. The reset lets go in the following phase
-2. The detector draws only leakage once ready has risen.
+minus vcm and the loop starts from mid-rail, where it sits in steady operation. The reset lets go in the following
+phase 2. The detector draws only leakage once ready has risen.
 
 In test mode (test_en high) Cs1 and the adder's input branch take vref in place of vin. The controller waits 32
 cycles after its synchronised enable, counts ones over the next 256 rising clock edges, latches the 9-bit count and
