@@ -57,10 +57,10 @@ Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 * lines, the bias lines and x1 carry their loads from the whole circuit.
 Xbias ibias vbn vbp vcm vdd 0 vbnc bias
 Xclock clk vbnc bit test_en p1 p2 p1e_bst p1_bst p2e_bst p2_bst p1in_bst p1ref_bst dhi_bst dlo_bst
-+ cmp_clk vdd 0 clockgen
-Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
++ cmp_clk rst_bst vdd 0 clockgen
+Xintegrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2 rst_bst
 + t0 t1 t2 t3 t4 t5 vbn vbp vdd 0 integrator1
-Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst vbn vbp vdd 0 integrator2
+Xintegrator2 x1 vref vcm x2 p1e_bst p1_bst p2e_bst p2_bst rst_bst vbn vbp vdd 0 integrator2
 Xadder vin vref x1 x2 sum reference p1in_bst p1ref_bst p1_bst p2_bst vdd 0 adder
 Xcomparator sum reference cmp_clk decision vdd 0 comparator
 
@@ -73,6 +73,7 @@ Cwire_p2 p2_bst 0 11f
 Cwire_dhi dhi_bst 0 6f
 Cwire_dlo dlo_bst 0 6f
 Cwire_cmp_clk cmp_clk 0 5f
+Cwire_rst rst_bst 0 9f
 
 * Both integrators start at mid-rail with their summing nodes at vcm. Their capacitors
 * have no DC path, so only these initial levels place the states.
