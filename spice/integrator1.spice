@@ -1,5 +1,5 @@
 * integrator1: first delaying integrator, Cs1 with trim, Cf1 = 4 Cs1
-.subckt integrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
+.subckt integrator1 vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2 rst_bst
 + t0 t1 t2 t3 t4 t5 vbn vbp vdd vss
 
 * sampling capacitor, 312 units of 1 x 1 um so the trim step is VDD/312
@@ -22,6 +22,13 @@ Xtransfer p2e_bst top sum vss switch
 
 Xtrim t0 t1 t2 t3 t4 t5 p2 top vdd vss trim
 Xota vcm sum x1 vbn vbp vdd vss ota1
+
+* Start-up reset, closed in the first phase-1 pulses after power-up: x1 to vref and the
+* summing node to vcm, so Cf1 holds vref - vcm and x1 starts at mid-rail, where the loop
+* sits in steady operation. x1's switch is wide because ota1 fights it with its inputs
+* equal, and the summing node's switch is small because it passes only Cf1's charge.
+Xreset_out rst_bst x1 vref vss switch_wide
+Xreset_sum rst_bst sum vcm vss switch
 
 * wiring estimates, not extracted
 Cwire_top top vss 20f
