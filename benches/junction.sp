@@ -38,7 +38,7 @@ Vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vt0 t0 0 {vdd*(code - 2*floor(code/2))}
 
-Xintegrator vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
+Xintegrator vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2 0
 + t0 t1 t2 t3 t4 t5 vbn vbp vdd 0 integrator1
 
 .ic v(x1)={vdd/2}

@@ -176,7 +176,7 @@ set lanes {
     {p2 t0 t1 t2 t3 t4 t5}
     {select_bar0 select_bar1 select_bar2 select_bar3 select_bar4 select_bar5}
     {stack0 stack1 stack2 stack3 stack4 stack5}
-    {p1e_bst p2e_bst p1in_bst p1ref_bst dhi_bst dlo_bst}
+    {p1e_bst p2e_bst p1in_bst p1ref_bst dhi_bst dlo_bst rst_bst}
 }
 set channelTop -3.6
 set lanePitch 0.8
@@ -317,7 +317,7 @@ proc wire {name type w l a gate b left} {
     return $right
 }
 
-# {name type w l a gate b}: the trim array's schematic and the six switches of integrator1
+# {name type w l a gate b}: the trim array's schematic and the eight switches of integrator1
 set trim {
     {Mphasep pfet_01v8_lvt 8 0.5 vdd p2 p2_bar}
     {Mphasen nfet_01v8_lvt 4 0.5 vss p2 p2_bar}
@@ -339,6 +339,8 @@ set switches {
     {Xlow nfet_01v8_lvt 4 0.42 vss dlo_bst bottom}
     {Xsample nfet_01v8_lvt 1 0.42 vcm p1e_bst top}
     {Xtransfer nfet_01v8_lvt 1 0.42 sum p2e_bst top}
+    {Xreset_sum nfet_01v8_lvt 1 0.42 sum rst_bst vcm}
+    {Xreset_out nfet_01v8_lvt 4 0.42 x1 rst_bst vref}
 }
 
 # The switches sit under the array's right end, below the top and sum exits, and the
@@ -354,9 +356,9 @@ foreach device $row {
 # the first terminal it meets on that net with no area of its own, as a device with both
 # ends on one net has. The first one met must be one of these, not the dummy finger of
 # ota1's input pair, whose body is sum; the order follows a hash of the places, and the
-# 0.6 um shift is the one that puts a dummy here first. Check the extracted netlist after
+# 0.8 um shift is the one that puts a dummy here first. Check the extracted netlist after
 # any change (grep "vss vss vss").
-set x [expr {$x + 0.6}]
+set x [expr {$x + 0.8}]
 foreach name {Mabsorb0 Mabsorb1 Mabsorb2} {
     set x [expr {[wire $name nfet_01v8_lvt 1 0.5 vss vss vss $x] + $gap}]
 }
@@ -515,7 +517,7 @@ proc pin {name x y} {
 }
 set index 0
 foreach net {vin vref vcm x1 p1e_bst p1in_bst p1ref_bst p2e_bst dhi_bst dlo_bst p2
-        t0 t1 t2 t3 t4 t5 vbn vbp vdd vss} {
+        rst_bst t0 t1 t2 t3 t4 t5 vbn vbp vdd vss} {
     pin $net [expr {$laneLeft($net) - 0.3}] $laneY($net)
     port make [incr index]
 }
