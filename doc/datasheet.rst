@@ -108,26 +108,32 @@ ring of dummy units whose plates are both tied to vss. From the bottom the inner
 two trim rows, Cs1 (3) and Cf1 (12), so Cs1, Cf1 and the trim share one centroid. Nine spare units beside the
 single plate0 unit have both plates on plate0. Bottom plates leave the array on metal 2 under it and top plates on
 metal 5 over it. Below the array a metal-2 channel carries one lane a net, with top and sum next to the array
-between vss, vcm and vdd, the bottom plate ten lanes away and the boosted gates in the lowest lane. The 40 trim
-devices, the six switches and three shorted dummies sit in one row under the channel, each in its own guard ring,
-with the supplies on rails below the row. ota1 sits to the right of the array, with its pins falling to the channel
+between vss, vcm and vdd, the bottom plate ten lanes away and the boosted gates, rst_bst among them, in the lowest
+lane. The 40 trim devices, the eight switches and three shorted dummies sit in one row under the channel, each in
+its own guard ring, with the supplies on rails below the row. The two start-up reset switches follow the transfer
+switch, and the one on the summing node has a single 1 um finger with only its source on sum. ota1 sits to the right of the array, with its pins falling to the channel
 at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2. The three shorted dummies at the
 row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on the
 summing-node junction area).
 
-``signoff run signoff/core.toml`` at commit 807f282 passes Magic's and KLayout's DRC and LVS against
-spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1960 fF
-of wiring) meets the junction offset row with 0.016, 0.009 and 0.49 mV at tt, ss_cold and ff_hot. On the schematic
-the same bench gives 0.005, 0.002 and 0.17 mV. The difference is ota1's input-pair dummy fingers, whose vss
-diffusions sit in the summing node's p-well and are forward-biased by vcm. Setting their junction areas to zero in
-the extracted netlist gives 0.16 mV at ff_hot. The bench builds the bias block from kit devices at its sizes,
-because the bias block is not drawn.
+``signoff run signoff/core.toml`` at commit f773b28 passes Magic's and KLayout's DRC and LVS against
+spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1970 fF
+of wiring) meets the junction offset row with 0.017, 0.009 and 0.498 mV at tt, ss_cold and ff_hot. The margin at
+ff_hot is 0.4%. On the schematic the same bench gives 0.006, 0.003 and 0.18 mV
+(``signoff sim signoff/core.toml junction --schematic --corner tt,ss_cold,ff_hot``). The difference is ota1's
+input-pair dummy fingers, whose vss diffusions sit in the summing node's p-well and are forward-biased by vcm.
+Setting their junction areas to zero in the extracted netlist gives 0.17 mV at ff_hot. The summing node's reset
+switch adds 0.29 um^2 of n+ diffusion on sum, reverse-biased by vcm, and removing it from the extracted netlist
+brings ff_hot back from 0.498 to 0.490 mV. The bench builds the bias block from kit devices at its sizes, because
+the bias block is not drawn, and ties rst_bst to 0 so that the reset switches are open.
 
 The extraction puts 303 fF between sum and x1 and 75 fF between top and bottom, the same 0.24 fF beside each unit
-of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. sum has 57 fF to vss and 16 fF to top, and the boosted gate lines couple
-less than 1 fF into top or sum. The settling bench on the extracted integrator, run by hand at tt with
-``signoff sim signoff/core.toml settling --corner tt``, gives 0.084% against 0.1%, where the schematic gives 0.36%.
-It is not a row of the configuration, and ss_cold and ff_hot were not run on the layout.
+of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. sum has 58 fF to vss and 18 fF to top, and the boosted gate lines couple
+less than 1 fF into top or sum (rst_bst 0.52 fF into sum, the same as p2e_bst). The settling bench on the extracted
+integrator at f773b28, run by hand with ``signoff sim signoff/core.toml settling --corner CORNER``, gives 0.075%
+at tt against 0.1%, where the schematic gives 0.37%. On the layout ss_cold and ff_hot miss with 1.42% and 0.89%,
+and the reset switches account for 0.02 points of the ss_cold figure. The bench is not a row of the configuration,
+and ss_cold and ff_hot were not run on the schematic.
 
 .. image:: integrator1-layout.png
 

@@ -22,3 +22,9 @@ holds the area.
 What is left of the miss against the schematic is real: the input pair's dummy fingers put 3 um^2 of vss diffusion
 into the summing node's p-well, forward-biased by vcm, which the schematic does not carry. Setting their areas to
 zero in the extracted netlist gives 0.16 mV at ff_hot. The margin at ff_hot is 2%.
+
+The start-up reset switches (commit f773b28) brought it back. With them in the row and the dummies still at 0.6 um,
+the first device met on vss was again the input pair's dummy (48.5 um^2, 359 um of edge, ``signoff extract
+signoff/core.toml integrator1``). Of the shifts from 0 to 2 um in 0.2 um steps, 0, 0.2, 0.8, 1.0 and 1.4 um put a
+shorted dummy first, and the dummies now sit at 0.8 um. The row then gives 0.017, 0.009 and 0.498 mV, so the margin
+at ff_hot is down to 0.4%.
