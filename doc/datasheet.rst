@@ -119,9 +119,10 @@ ring of dummy units whose plates are both tied to vss. From the bottom the inner
 two trim rows, Cs1 (3) and Cf1 (12), so Cs1, Cf1 and the trim share one centroid. Nine spare units beside the
 single plate0 unit have both plates on plate0. Bottom plates leave the array on metal 2 under it and top plates on
 metal 5 over it. Below the array a metal-2 channel carries one lane a net, with top and sum next to the array
-between vss, vcm and vdd, the bottom plate ten lanes away and the boosted gates in the lowest lane. The 40 trim
-devices, the six switches and three shorted dummies sit in one row under the channel, each in its own guard ring,
-with the supplies on rails below the row. ota1 sits to the right of the array, with its pins falling to the channel
+between vss, vcm and vdd, the bottom plate ten lanes away and the boosted gates, rst_bst among them, in the lowest
+lane. The 40 trim devices, the eight switches and three shorted dummies sit in one row under the channel, each in
+its own guard ring, with the supplies on rails below the row. The two start-up reset switches follow the transfer
+switch, and the one on the summing node has a single 1 um finger with only its source on sum. ota1 sits to the right of the array, with its pins falling to the channel
 at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2. The three shorted dummies at the
 row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on the
 summing-node junction area).
@@ -138,6 +139,11 @@ less than 1 fF into top or sum. The settling bench on the extracted integrator, 
 ``signoff sim signoff/core.toml settling --corner tt`` at 3f8779a, gives 0.13% against 0.1%, where the schematic
 gives 0.36%. The same run on the layout of 085eb51, with the input pair's old dummy fingers, gave 0.084%. It is not
 a row of the configuration, and ss_cold and ff_hot were not run on the layout.
+
+The start-up reset switches of integrator1 (rst_bst, one on x1 and one on sum) sit in the device row beside the
+transfer switch, and rst_bst runs in the lowest lane with the other boosted gates, 0.52 fF from sum. With them,
+``signoff run signoff/core.toml`` on the merge of both drawings still passes, with at most 0.15 mV of junction
+offset at ff_hot, and the junction bench ties rst_bst to 0 so the reset switches are open.
 
 .. image:: integrator1-layout.png
 

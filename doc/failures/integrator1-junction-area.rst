@@ -73,3 +73,10 @@ ota1's gain 44.6, 43.2 and 43.3 dB, as before.
 The settling bench on the extracted integrator at tt, which is not a row, moved from 0.084% to 0.13% against 0.1%
 (``signoff sim signoff/core.toml settling --corner tt`` at 085eb51 and 3f8779a), and the field dummies alone gave
 0.12%. ss_cold and ff_hot were not run.
+
+The start-up reset switches (f773b28) add a summing-node switch to the device row, and with them the lump of vss
+area came back onto the input pair's old dummy finger at the 0.6 um shift. Of the shifts from 0 to 2 um in 0.2 um
+steps, 0, 0.2, 0.8, 1.0 and 1.4 um put a shorted dummy first, and the dummies now sit at 0.8 um. With the redrawn
+input pair and the reset switches together (the merge after 3f8779a and f773b28), ``signoff run signoff/core.toml``
+gives at most 0.15 mV at ff_hot, and the lump (44.5 um^2) sits on X285, one of the shorted dummies. The reset
+switch on sum adds 0.29 um^2 of n+ diffusion there, which moved ff_hot by 0.008 mV on the earlier drawing.
