@@ -20,6 +20,11 @@ After the clock generator's tracking guard (77b97cb) ss_cold at +0.5 FS starts u
 misses instead, at 256 us, while the other points take 69 us to 186 us (signoff sim dc on the schematic). The
 miss moves between corners with the start, as above.
 
-Fix, not made yet: hold both integrators reset, Cf1 and Cf2 shorted with the outputs at mid-rail, until the
-boosted lines and the bias are up, so the loop starts near its steady state. The same hold would keep both
-phases off during the ramp (the overlap found at the fast crossings). The row stays in the pending list.
+With ota1's extracted layout in the modulator (45b76e3) the nine points took 84 us to 186 us, all within the row,
+but still by the same overload.
+
+Fix. A ready detector in the clock generator holds both phases, clamps every boosted line until the bias current
+is up, and then closes reset switches that put x1 and x2 at vref and both summing nodes at vcm for two phase-1
+pulses, so the loop starts from mid-rail, where it sits in steady operation. Shorting Cf1 and Cf2 instead would
+have started the outputs at vcm, which is the overloaded start itself. The dc bench on the schematic of ae85042
+then gives 45 us at tt, 84 us to 92 us at ss_cold and 22 us at ff_hot (failure note on the start-up hold).
