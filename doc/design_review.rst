@@ -124,7 +124,9 @@ stands in the whole run at the commit that last edited this table (schematic fig
        the switch bench, so the triplers stay.
      - The dc bench's run_time_s. Not met, and out of reach on this netlist: with ideal sources in place of the
        whole clock generator, a diagnostic only, the rest of the modulator still needs about 160 s at trtol 1.
-       It stands in the pending list.
+       It stands in the pending list. The start-up hold (F4) adds a ninth tripler, the ready cell and nine clamps,
+       and ota1's extraction adds its fingers as devices of their own, so one dc run alone at tt took 851 s at
+       4bb1044, and 752 s with ota1's schematic.
    * - F2
      - ota1's DC gain was 25.7 dB at tt and 21.4 dB at ff_hot against the plan's 40 dB: M4 at L=0.5 and the
        junctions of the nine M9 units on node first loaded the first stage, and M10 capped the second.
@@ -218,7 +220,10 @@ stands in the whole run at the commit that last edited this table (schematic fig
        supply, so they are out again (see the failure note on the deep n-well junctions). The settling bench runs
        the modulator's blocks with the loop opened at bit, so its phases come from the clock generator.
      - The testmode bench, every whole-modulator bench and the settling bench. The diodes stand in the pending
-       list.
+       list. Since 23e1d16 the modulator's configuration lists only leaves and drawn blocks and the benches read
+       the assemblies, so every whole-modulator run simulates ota1's extraction in place of its estimates (read in
+       the run folders' netlists). integrator1's extraction is judged in the drawn core's configuration but is not
+       yet in the whole modulator (failure note on integrator1's extraction in the whole modulator).
    * - F9
      - The comparator fired 4 ns to 10 ns before p1e_bst fell, so its kickback stepped vin, x1, x2 and the adder
        top at each decision.
