@@ -109,8 +109,10 @@ from kit devices in the bench. The extracted rows in the table under Characteris
 .. image:: ota1-layout.png
 
 The extraction puts about 190 fF on first, 86 fF on x and 66 fF on y, far above the schematic's wire estimates,
-mostly from the body wells. The Miller capacitor is sized for that load. The modulator's configuration still
-simulates ota1's schematic, because its assemblies are listed cells and a listed parent hides its child's layout.
+mostly from the body wells. The Miller capacitor is sized for that load. Every bench of the modulator's
+configuration simulates this extraction in place of ota1's schematic. Its configuration lists only the leaves and
+the drawn blocks, and the benches read the hand-written assemblies themselves, because signoff simulates a listed
+assembly from the schematics of every cell below it.
 The pictures are written by ``make picture`` (layout/picture.tcl).
 
 integrator1 is drawn by layout/integrator1.tcl, which reads ota1 in from its GDS as a subcell and draws the rest
