@@ -6,10 +6,11 @@ rail. It samples a single-ended input at 128 kHz and puts out a bit stream whose
 scale is ±VDD/2 about mid-rail and follows the supply. A test mode shorts the input to vref inside the chip, and a
 1.8 V controller counts ones over 256 cycles, from which the trim procedure picks the offset code in one pass.
 
-Every figure here is from transistor-level runs. The modulator's figures come from the schematic netlists (xschem
-leaves and hand-written SPICE assemblies, with estimated wire loads), and the rows of the drawn core's configuration
-(signoff/core.toml) from the extracted layouts of ota1 and integrator1. Each figure names its bench, and the whole-run figures come from one whole ``.ci/run`` in a
-fresh clone of commit 86382cf. The dc numbers are counts of 256 after 32 settling cycles.
+Every figure here is from transistor-level runs. In the modulator's benches ota1 is simulated from its extracted
+layout (capacitance only) and the other blocks from the schematic netlists (xschem leaves and hand-written SPICE
+assemblies, with estimated wire loads). The rows of the drawn core's configuration (signoff/core.toml) run on the
+extracted layouts of ota1 and integrator1. Each figure names its bench, and the whole-run figures come from one whole
+``.ci/run`` in a fresh clone of commit 7b25cab. The dc numbers are counts of 256 after 32 settling cycles.
 
 Operation
 ---------
@@ -163,47 +164,47 @@ Characteristics
      - Bench
    * - Ones density error at -0.5, 0, +0.5 FS, % of FS
      - 2
-     - 0.78, 0, 1.56
-     - 0.78, 0.78, 0.78
-     - 1.56, 1.56, 1.56
+     - 0, 0.78, 0.78
+     - 0, 0, 0.78
+     - 2.34, 2.34, 2.34 (misses)
      - dc
    * - Ones density error at -0.75, -0.25, +0.25, +0.75 FS, % of FS
      - 2
-     - 0, 0, 0.78, 1.56
+     - 0, 0, 0.78, 0.78
      -
      -
      - dc
    * - Least settled distance of x1 and x2 from a rail at -0.5, 0, +0.5 FS, mV
      - 50 (at least)
-     - 138, 141, 102
-     - 89, 94, 64
-     - 143, 150, 159
+     - 133, 138, 124
+     - 96, 95, 71
+     - 160, 149, 151
      - dc
    * - The same at -0.75, -0.25, +0.25, +0.75 FS, mV
      - 50 (at least)
-     - 156, 146, 140, 82
+     - 167, 148, 115, 165
      -
      -
      - dc
    * - Power, uW
      - 5
-     - 2.45
+     - 2.47
      -
      -
      - dc
    * - Highest boosted line in the whole modulator, V
      - 1.8
-     - 1.50
-     - 1.38
-     - 1.48
+     - 1.47
+     - 1.34
+     - 1.44
      - dc
    * - Least time from the plates opening to the comparator clock, ns
      -
-     - 3.1
-     - 43.7
+     - 3.2
+     - 45.5
      - 1.0
      - dc
-   * - Start-up at -0.5, 0, +0.5 FS, us (signoff sim at ae85042, with the start-up hold)
+   * - Start-up at -0.5, 0, +0.5 FS, us
      - 200
      - 45.2, 45.2, 45.2
      - 92.0, 92.0, 84.2
@@ -211,9 +212,9 @@ Characteristics
      - dc
    * - Run time of a 288-cycle dc run, up to 16 runs on 8 cores, s
      - 120
-     - 575 to 1101 (misses)
-     - 454 to 483 (misses)
-     - 571 to 914 (misses)
+     - 996 to 1632 (misses)
+     - 717 to 830 (misses)
+     - 1048 to 1404 (misses)
      - dc
    * - Test-mode count against normal-mode count, counts
      - 2
@@ -223,21 +224,21 @@ Characteristics
      - testmode
    * - Offset after trim, 8 samples, % of FS
      - 4
-     - 0.13 to 0.94
+     - 0.01 to 0.56
      -
      -
      - trim
    * - Offset before trim, 8 samples, % of FS
      - 20 (stretch)
-     - 4.15 to 14.68
+     - 0.04 to 10.74
      -
      -
      - trim
    * - Phase margin, first integrator, deg
      - 45
-     - 59.4
-     - 59.4
-     - 58.1
+     - 50.1
+     - 51.6
+     - 47.6
      - stability
    * - Phase margin, second integrator, deg
      - 45
@@ -253,81 +254,81 @@ Characteristics
      - stability
    * - ota1 DC gain, dB
      - 40
-     - 44.4
-     - 43.3
+     - 44.6
      - 43.2
+     - 43.3
      - stability
-   * - DC CMRR of ota1, schematic, dB
-     - 30
-     - 53.1
-     - 41.2
-     - 39.7
-     - cmrr
-   * - DC CMRR of ota1, schematic, 8 mismatch samples, dB
-     - 30 (stretch)
-     - 31.8 to 56.2
-     -
-     -
-     - cmrr
-   * - DC CMRR of ota1, extracted layout, dB
+   * - DC CMRR of ota1 with the bias block, dB
      - 30
      - 51.5
      - 45.4
      - 34.8
-     - ota1's cmrr
-   * - DC CMRR of ota1, extracted layout, 8 mismatch samples, dB
+     - cmrr
+   * - DC CMRR of ota1 with the bias block, 8 mismatch samples, dB
+     - 30 (stretch)
+     - 34.0 to 61.4
+     -
+     -
+     - cmrr
+   * - DC CMRR of ota1, drawn core's bench with the bias from kit devices, dB
+     - 30
+     - 51.5
+     - 45.4
+     - 34.8
+     - core's cmrr
+   * - The same, 8 mismatch samples, dB
      - 30 (stretch)
      - 31.7 to 54.8
      -
      -
-     - ota1's cmrr
+     - core's cmrr
    * - First integrator settling in phase 2, %
      - 0.1
-     - 0.36 (misses)
-     - 0.98 (misses)
-     - 0.05
+     - 0.22 (misses)
+     - 11.1 (misses)
+     - 2.01 (misses)
      - settling
    * - Junction offset at the summing node, mV
      - 0.5
-     - 0.005
-     - 0.002
+     - 0.006
+     - 0.003
      - 0.17
      - junction
    * - Junction offset at the summing node, extracted integrator1, mV
      - 0.5
-     - 0.004
-     - 0.002
+     - 0.005
+     - 0.003
      - 0.15
      - core's junction
    * - Non-overlap of the boosted phases, ns
      - 100 to 500
-     - 245 to 309
-     - 302 to 431
-     - 173 to 248
+     - 286 to 303
+     - 261 to 328
+     - 227 to 240
      - clockgen
    * - Early phase off before its late phase, ns
      - 20 (at least)
-     - 147
-     - 509
-     - 72
+     - 152
+     - 512
+     - 82
      - clockgen
    * - Boosted line after charge sharing, VDD
      - 2
      - 2.49
-     - 2.59
-     - 2.18
+     - 2.55
+     - 2.17
      - clockgen
    * - Boosted lines settled after the supply ramp, us
      - 200
-     - 21.7
-     - 33.4
+     - 49.1
+     - 84.2
      - 21.7
      - clockgen
    * - Highest boosted line on the clockgen bench, V
      - 1.8
-     - 1.44
-     - 1.32
-     - 1.49
+     - 1.41
+     - 1.29
+     - 1.43
      - clockgen
    * - Comparator decision on 1 mV, ns
      - 300
@@ -337,15 +338,15 @@ Characteristics
      - comparator
    * - Ron C of the vdd-side DAC switch, ns
      - 100
-     - 5.4
-     - 68.4
-     - 2.3
+     - 6.1
+     - 83.2
+     - 2.5
      - switch
    * - Boosted gate of that switch after charge sharing, VDD
      - 2
-     - 2.68
-     - 2.80
-     - 2.37
+     - 2.62
+     - 2.75
+     - 2.31
      - switch
    * - Level shifter delay, rise / fall, ns
      - 1000
@@ -369,15 +370,18 @@ Characteristics
 Known limits
 ------------
 
-The first integrator's phase-2 step misses 0.1% at tt and ss_cold (0.36% and 0.98%). Two slow tails follow the fast
-settling, one from the bias lines that the transfer kicks and one from the amplifier's own loop, and they partly
-cancel by different amounts at each corner, so neither a larger mirror capacitor nor more bias decoupling has
-removed the error. A 288-cycle dc run takes ten times its 2-minute budget, because the nine clock triplers hold
-most of the devices and the comparator needs a tight time step. ota1's replica stack leaves a device out of
-saturation at the ends of the range, and the offset at ff_hot (about -2.1 counts) sits at the edge of the density
-row, so with the start-up hold the raw count at 0 FS fell from 126 to 125 (2.34% of FS, signoff sim at ae85042) with
-an unchanged boundary-corrected count of 125.86. These rows and items stand in ``signoff/pending`` with their figures, and
-doc/failures and the design review explain them.
+The first integrator's phase-2 step misses 0.1% (0.22%, 11.1% and 2.01% at tt, ss_cold and ff_hot on the settling bench, which takes its phases from
+the clock generator). The step overshoots by about 5% some 2 us after the DAC edge, the first integrator's loop
+crosses over near 250 kHz in phase 2 against the plan's 0.45 MHz, and at ss_cold the clock generator leaves only
+about 2 us between the DAC edge and the switch opening. Speeding up the mirror's loop takes damping from the main
+loop, so the fix needs more first-stage transconductance together with a smaller mirror tail.
+
+The ones density at ff_hot misses 2% of FS at all three inputs (2.34%, three counts off). The loop's offset there is
+about -2.1 counts, mostly ota1's systematic offset from its replica stack, which leaves a device out of saturation
+at the ends of the range. Before the start-up hold the raw counts landed one count closer, with the same
+boundary-corrected counts. A 288-cycle dc run takes up to 1632 s in CI against its 2-minute budget, because the
+clock triplers hold most of the devices and the comparator needs a tight time step. These rows and items stand in
+``signoff/pending`` with their figures, and doc/failures and the design review explain them.
 
 Every whole-modulator bench runs at trtol = 1. At ngspice's default the solver steps across the comparator's
 regeneration, which no source edge marks, and loses decisions (6 in 68 cycles at +0.75 FS, some with 160 mV at

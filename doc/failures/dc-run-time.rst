@@ -37,3 +37,9 @@ takes 13.9 s for 40 cycles at the default trtol, about 99 s for 288 cycles, and 
 the trtol that correct decisions need. A 120 s run therefore needs a cheaper modulator core as well as a clock
 generator that costs almost nothing, and the row stays unmet, in the pending list, with the run time that each dc
 run prints.
+
+Two later changes made the run longer. The start-up hold adds a ninth tripler, the ready cell and nine clamps, and
+the modulator's configuration now simulates ota1's extraction, which holds each finger as a device of its own (71
+MOS against 15 instances in the schematic). One dc run alone at tt, 0.5 FS, took 851 s at 4bb1044 and 752 s with
+ota1's schematic in the same commit, against 533 s to 738 s for the dc runs of the whole CI run at 6cee59a, which
+shared the cores. The testmode and trim benches, which chain such runs, now wait 90 minutes.

@@ -66,3 +66,9 @@ a window carries up to one count from the first integrator's state at its ends, 
 window from a different state, so the raw count fell from 126 to 125 with the same offset (signoff sim dc at
 ae85042 and at d754c24, ff_hot, input_fs=0). The row stands in the pending list until the offset at ff_hot is
 reduced (the pending item on ota1's mirror-gate stack).
+
+In the whole modulator with ota1's extraction (the whole CI run at 7b25cab) all three inputs at ff_hot count three
+ones off, 61, 125 and 189 (2.34% of FS each), where the same configuration without the hold gave 0.78% to 1.56%
+(signoff sim dc at 45b76e3). The hold was kept, because it removes the overload after the ramp and the ramp overlap
+at the fast crossings, and the density row waits for the offset's fix. The hold also costs run time (failure note on
+the whole-modulator run time).

@@ -49,43 +49,45 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` in a fresh clone of commit 86382cf, with an empty HOME (SIGNOFF
-OPEN for blendsm, SIGNOFF PASS for ota1). The modulator's figures come from the schematic netlists (xschem leaves
-and hand-written SPICE assemblies with estimated wire loads). ota1 is drawn, and only the rows of its own
-configuration (then `signoff/ota1.toml`, now `signoff/core.toml`) run on its extracted netlist (capacitance only);
-the modulator's configuration still simulates its schematic. integrator1 was drawn later, and its figures are in
-doc/datasheet.rst. Nothing here comes from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C) and
-ff_hot (ff, 0.55 V, 70 C). doc/datasheet.rst has the block figures.
+Every figure below comes from one whole `.ci/run` in a fresh clone of commit 7b25cab, with an empty HOME (SIGNOFF
+OPEN for blendsm, SIGNOFF PASS for the drawn core). In every bench of the modulator's configuration ota1 is
+simulated from its extracted layout (capacitance only), and the other blocks from the schematic netlists (xschem
+leaves and hand-written SPICE assemblies with estimated wire loads). integrator1 is drawn and judged in the drawn
+core's configuration (`signoff/core.toml`), and its extraction is not yet in the whole modulator. Nothing here comes
+from a model. The corners are tt (0.5 V, 27 C), ss_cold (ss, 0.45 V, 0 C) and ff_hot (ff, 0.55 V, 70 C).
+doc/datasheet.rst has the block figures.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0.78, 0, 1.56 | 0.78, 0.78, 0.78 | 1.56, 1.56, 1.56 | dc |
-| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0, 0, 0.78, 1.56 | | | dc |
-| headroom of the settled x1 and x2 at -0.5, 0, +0.5 FS (mV, at least) | 50 | 138, 141, 102 | 89, 94, 64 | 143, 150, 159 | dc |
-| headroom at -0.75, -0.25, +0.25, +0.75 FS (mV, at least) | 50 | 156, 146, 140, 82 | | | dc |
-| power, normal mode (uW) | 5 | 2.45 | | | dc |
-| highest boosted line in the whole modulator (V) | 1.8 | 1.50 | 1.38 | 1.48 | dc |
-| start-up at -0.5, 0, +0.5 FS (us) | 200 | 100, 123, **256** | 186, 131, 178 | 84, 69, 162 | dc |
+| ones density error at -0.5, 0, +0.5 FS (% of FS) | 2 | 0, 0.78, 0.78 | 0, 0, 0.78 | **2.34, 2.34, 2.34** | dc |
+| ones density error at -0.75, -0.25, +0.25, +0.75 FS (% of FS) | 2 | 0, 0, 0.78, 0.78 | | | dc |
+| headroom of the settled x1 and x2 at -0.5, 0, +0.5 FS (mV, at least) | 50 | 133, 138, 124 | 96, 95, 71 | 160, 149, 151 | dc |
+| headroom at -0.75, -0.25, +0.25, +0.75 FS (mV, at least) | 50 | 167, 148, 115, 165 | | | dc |
+| power, normal mode (uW) | 5 | 2.47 | | | dc |
+| highest boosted line in the whole modulator (V) | 1.8 | 1.47 | 1.34 | 1.44 | dc |
+| start-up at -0.5, 0, +0.5 FS (us) | 200 | 45.2, 45.2, 45.2 | 92.0, 92.0, 84.2 | 21.7, 21.7, 21.7 | dc |
 | test-mode count against the shorted normal-mode count (counts) | 2 | 0 | | | testmode |
-| offset after one trim pass, 8 samples (% of FS) | 4 | 0.13 to 0.94 | | | trim |
-| offset before trim, 8 samples (% of FS, stretch) | 20 | 4.15 to 14.68 | | | trim |
-| phase margin, first integrator (deg, at least) | 45 | 59.4 | 59.4 | 58.1 | stability |
+| offset after one trim pass, 8 samples (% of FS) | 4 | 0.01 to 0.56 | | | trim |
+| offset before trim, 8 samples (% of FS, stretch) | 20 | 0.04 to 10.74 | | | trim |
+| phase margin, first integrator (deg, at least) | 45 | 50.1 | 51.6 | 47.6 | stability |
 | phase margin, second integrator (deg, at least) | 45 | 62.2 | 60.6 | 77.7 | stability |
 | phase margin, error-amplifier loops (deg, at least) | 45 | 63.5 | 67.6 | 60.8 | stability |
-| ota1 DC gain (dB, at least) | 40 | 44.4 | 43.3 | 43.2 | stability |
-| DC CMRR of ota1, schematic (dB) | 30 | 53.1 | 41.2 | 39.7 | cmrr |
-| DC CMRR of ota1 at typical, schematic (dB, stretch) | 36 | 53.1 | | | cmrr |
-| DC CMRR of ota1, 8 mismatch samples, schematic (dB, stretch) | 30 | 31.8 to 56.2 | | | cmrr |
-| DC CMRR of ota1, extracted layout (dB) | 30 | 51.6 | 43.9 | 35.1 | ota1's cmrr |
-| DC CMRR of ota1, extracted, 8 mismatch samples (dB, stretch) | 30 | 33.4 to 71.8 | | | ota1's cmrr |
-| first integrator settling in phase 2 (%) | 0.1 | **0.36** | **0.98** | 0.05 | settling |
-| non-overlap of the boosted phases (ns) | 100 to 500 | 245 to 309 | 302 to 431 | 173 to 248 | clockgen |
-| run time of a 288-cycle dc run (s) | 120 | **575 to 1101** | **454 to 483** | **571 to 914** | dc |
+| ota1 DC gain (dB, at least) | 40 | 44.6 | 43.2 | 43.3 | stability |
+| DC CMRR of ota1 (dB) | 30 | 51.5 | 45.4 | 34.8 | cmrr |
+| DC CMRR of ota1 at typical (dB, stretch) | 36 | 51.5 | | | cmrr |
+| DC CMRR of ota1, 8 mismatch samples (dB, stretch) | 30 | 34.0 to 61.4 | | | cmrr |
+| DC CMRR of ota1 in the drawn core's bench (dB) | 30 | 51.5 | 45.4 | 34.8 | core's cmrr |
+| junction offset of the extracted integrator1 (mV) | 0.5 | 0.005 | 0.003 | 0.15 | core's junction |
+| first integrator settling in phase 2 (%) | 0.1 | **0.22** | **11.1** | **2.01** | settling |
+| non-overlap of the boosted phases (ns) | 100 to 500 | 286 to 303 | 261 to 328 | 227 to 240 | clockgen |
+| run time of a 288-cycle dc run (s) | 120 | **996 to 1632** | **717 to 830** | **1048 to 1404** | dc |
 
 Figures in bold miss their limit and stand in `signoff/pending` with the reason; the stretch rows gate nothing. The
-run times were taken with up to 16 runs sharing 8 cores. The whole of `.ci/run` took 3638 s on 8 cores, with 448
-CPU minutes, where the target is about 30 minutes. Every whole-modulator bench runs at trtol = 1, because at
+run times were taken with the cores shared by up to 16 runs. The whole of `.ci/run` took 6141 s on 8 cores, with
+757 CPU minutes, where the target is about 30 minutes. Every whole-modulator bench runs at trtol = 1, because at
 ngspice's default the solver loses comparator decisions (doc/failures has the note on the comparator time step).
+The density miss at ff_hot came with the start-up hold: the boundary-corrected counts are as before it, and the
+loop's offset there, about 2.1 counts, leaves the raw count three counts off (failure note on the start-up hold).
 The rows model_agreement and sndr, the logic rows and the flow rows wait for their parts, as the pending list says.
 doc/crossings.rst records the block benches at the crossings of the ranges, outside CI.
 
