@@ -13,7 +13,8 @@ five of those, outside CI, from ``signoff/crossings/blendsm-crossings.toml``:
 
 The figures below come from that target's benches, each run once with ``signoff sim`` on this machine, on the
 schematic netlists of commit b0d5ff2 (the first amplifier with its mirror gates on the replica line). The dc,
-testmode and trim benches were not run at these corners. Misses are in bold.
+testmode and trim benches were not run at these corners, and the ones density fails at ff_hot_low. Misses are in
+bold.
 
 .. list-table::
    :header-rows: 1

@@ -88,7 +88,9 @@ Pins
      - Test mode
    * - bit
      - 0.5 V
-     - Bit stream
+     - Bit stream. It is the comparator latch's own output and also selects the DAC, so load it with at most 50 fF
+       besides its level shifter and buffer it before a longer wire, logic or a pad (a 1 pF load fails the
+       conversion at ss_cold).
    * - clk_test, bit_test, test_en_test
      - 1.8 V
      - The same signals shifted to the tester supply
@@ -376,12 +378,13 @@ crosses over near 250 kHz in phase 2 against the plan's 0.45 MHz, and at ss_cold
 about 2 us between the DAC edge and the switch opening. Speeding up the mirror's loop takes damping from the main
 loop, so the fix needs more first-stage transconductance together with a smaller mirror tail.
 
-The ones density at ff_hot misses 2% of FS at all three inputs (2.34%, three counts off). The loop's offset there is
-about -2.1 counts, mostly ota1's systematic offset from its replica stack, which leaves a device out of saturation
-at the ends of the range. Before the start-up hold the raw counts landed one count closer, with the same
-boundary-corrected counts. A 288-cycle dc run takes up to 1632 s in CI against its 2-minute budget, because the
-clock triplers hold most of the devices and the comparator needs a tight time step. These rows and items stand in
-``signoff/pending`` with their figures, and doc/failures and the design review explain them.
+The ones density at ff_hot misses 2% of FS at all three inputs (2.34%, three counts off). It also fails at the fast
+process at 0.45 V and 70 C, a crossing that CI does not run. The loop's offset at ff_hot is about -2.1 counts,
+mostly ota1's systematic offset from its replica stack, which leaves a device out of saturation at the ends of the
+range. Before the start-up hold the raw counts landed one count closer, with the same boundary-corrected counts. A
+288-cycle dc run takes up to 1632 s in CI against its 2-minute budget, because the clock triplers hold most of the
+devices and the comparator needs a tight time step. These rows and items stand in ``signoff/pending`` with their
+figures, and doc/failures and the design review explain them.
 
 Every whole-modulator bench runs at trtol = 1. At ngspice's default the solver steps across the comparator's
 regeneration, which no source edge marks, and loses decisions (6 in 68 cycles at +0.75 FS, some with 160 mV at

@@ -43,7 +43,7 @@ output's level, which matches the two mirror devices and raises the CMRR by the 
 | clk | 0.5 V | 128 kHz clock |
 | t0 to t5 | 0.5 V | offset trim code, 32 injects nothing |
 | test_en | 0.5 V | test mode, Cs1 samples vref in place of vin |
-| bit | 0.5 V | bit stream, 1 selects the vdd rail |
+| bit | 0.5 V | bit stream, 1 selects the vdd rail. It is the comparator latch's own output and also selects the DAC, so load it with at most 50 fF besides its level shifter and buffer it before a longer wire, logic or a pad (a 1 pF load fails the conversion at ss_cold). |
 | clk_test, bit_test, test_en_test | 1.8 V | the same three signals shifted to the tester supply |
 | rst_n, count[8:0], done | 1.8 V | test-mode controller (rtl/testctl.sv): reset, ones over 256 cycles, and its flag |
 
@@ -88,6 +88,7 @@ run times were taken with the cores shared by up to 16 runs. The whole of `.ci/r
 ngspice's default the solver loses comparator decisions (doc/failures has the note on the comparator time step).
 The density miss at ff_hot came with the start-up hold: the boundary-corrected counts are as before it, and the
 loop's offset there, about 2.1 counts, leaves the raw count three counts off (failure note on the start-up hold).
+The density also fails at the fast process at 0.45 V and 70 C.
 The rows model_agreement and sndr, the logic rows and the flow rows wait for their parts, as the pending list says.
 doc/crossings.rst records the block benches at the crossings of the ranges, outside CI.
 
