@@ -1,31 +1,36 @@
 * trim_integrator1: charge of trim codes 0, 31, 32, 33 and 63 on the drawn first integrator
-.param period=7.8125u
+.param period=31.25u
 .param boost=2
 .param gap=300n
 .param edge=20n
 .param code=32
-.param step_lsb=0
+.param input_lsb=0
 .param cycles=6
 .csparam tend={cycles*period}
 
+* The period is four times the modulator's, so that every transfer settles at ss_cold too
+* and the figure is the plates' charge alone. The settling bench judges the transfer at
+* the modulator's clock.
+
 * Each run resets the integrator in its first phase 1 and lets the DAC alternate, so over
-* an even number of cycles only the trim plates and the input step move x1. A code's
-* charge is its drift less code 32's, in units of the drift that an input step of
-* step_lsb trim steps gives at code 32, so Cs1, its wiring and the settling of the
-* transfer divide out (meas/trim_weight.tcl).
+* an even number of cycles only the trim plates and the input move x1. Each code runs
+* with the input that it should cancel, 32 - code trim steps, so x1 stays near its
+* normal range and the amplifier's finite gain acts only on the residue. The residue is
+* read in units of the drift that an input step gives at code 32, so Cs1 and its wiring
+* divide out (meas/trim_weight.tcl).
 Vsupply vdd 0 {vdd}
 .include benches/bias_kit.inc
 
-Vinput input 0 {vdd/2 + step_lsb*vdd/312}
+Vinput input 0 {vdd/2 + input_lsb*vdd/312}
 Rinput input vin 10k
 Vmid mid 0 {vdd/2}
 Rmid mid vref 10k
 
-* phase 1 from time zero, its early phase 100 ns ahead; phase 2 from half a period
+* phase 1 from time zero and phase 2 from half a period, each early phase off 100 ns ahead
 Vp1e p1e_bst 0 PULSE({boost*vdd} 0 {period/2-gap-100n} {edge} {edge} {period/2+gap+100n-2*edge} {period})
 Vp1in p1in_bst 0 PULSE({boost*vdd} 0 {period/2-gap} {edge} {edge} {period/2+gap-2*edge} {period})
 Vp1ref p1ref_bst 0 0
-Vp2e p2e_bst 0 PULSE(0 {boost*vdd} {period/2} {edge} {edge} {period/2-gap-edge} {period})
+Vp2e p2e_bst 0 PULSE(0 {boost*vdd} {period/2} {edge} {edge} {period/2-gap-100n-edge} {period})
 Vp2 p2 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-gap-edge} {period})
 Vrst rst_bst 0 PWL(0 {boost*vdd} {period/2-gap} {boost*vdd} {period/2-gap+edge} 0)
 
@@ -52,6 +57,8 @@ set wr_singlescale
 set wr_vecnames
 foreach value 0 31 32 33 63
   alterparam code = $value
+  let cancel = 32 - $value
+  alterparam input_lsb = $&cancel
   reset
   tran 5n $&tend 0 100n
   set name = "trim_code{$value}.txt"
@@ -60,7 +67,7 @@ end
 
 * input 8 trim steps up, at code 32
 alterparam code = 32
-alterparam step_lsb = 8
+alterparam input_lsb = 8
 reset
 tran 5n $&tend 0 100n
 wrdata trim_step.txt v(x1) v(p2) v(input)

@@ -85,9 +85,32 @@ proc topStrip {i j0 j1} {
 proc gapX {j} {return [expr {[unitX $j] + 1.75}]}
 proc rowY {i} {return [expr {[unitY $i] + 0.5}]}
 
+# inner rows: {first last bottom-plate top-plate} segments in inner columns, "-" for
+# slots left empty
+set cf1 [list [list 0 51 x1 sum]]
+set cs1 [list [list 0 51 bottom top]]
+set rows {}
+for {set r 0} {$r < 12} {incr r} {lappend rows $cf1}
+for {set r 0} {$r < 3} {incr r} {lappend rows $cs1}
+lappend rows {{0 0 - -} {1 1 plate0 top} {2 3 plate1 top} {4 11 plate3 top} {12 43 plate_fixed top}
+    {44 51 vss vss}}
+lappend rows {{0 3 plate2 top} {4 19 plate4 top} {20 51 plate5 top}}
+for {set r 0} {$r < 3} {incr r} {lappend rows $cs1}
+for {set r 0} {$r < 12} {incr r} {lappend rows $cf1}
+
+set holes {}
+for {set r 0} {$r < $innerRows} {incr r} {
+    foreach segment [lindex $rows $r] {
+        lassign $segment c0 c1 bottom
+        if {$bottom eq "-"} {
+            for {set c $c0} {$c <= $c1} {incr c} {lappend holes [list [expr {$r + 1}] [expr {$c + 1}]]}
+        }
+    }
+}
+
 for {set i 0} {$i <= $lastRow} {incr i} {
     for {set j 0} {$j <= $lastColumn} {incr j} {
-        unit $i $j
+        if {[list $i $j] ni $holes} {unit $i $j}
     }
 }
 
@@ -105,19 +128,10 @@ foreach j [list 0 [expr {$lastColumn - 1}]] {
     via3 [gapX $j] [rowY $lastRow]
 }
 
-# inner rows: {first last bottom-plate top-plate} segments in inner columns
-set cf1 [list [list 0 51 x1 sum]]
-set cs1 [list [list 0 51 bottom top]]
-set rows {}
-for {set r 0} {$r < 12} {incr r} {lappend rows $cf1}
-for {set r 0} {$r < 3} {incr r} {lappend rows $cs1}
-lappend rows {{0 1 plate1 top} {2 9 plate3 top} {10 41 plate_fixed top} {42 42 plate0 top} {43 51 plate0 plate0}}
-lappend rows {{0 3 plate2 top} {4 19 plate4 top} {20 51 plate5 top}}
-for {set r 0} {$r < 3} {incr r} {lappend rows $cs1}
-for {set r 0} {$r < 12} {incr r} {lappend rows $cf1}
-
-# The nine spare units beside plate0 have both plates on plate0, so they are shorted dummies,
-# and their gaps give plate0's one unit a place for its via.
+# plate0's unit starts the trim row, and the slot on its left stays empty, so that its
+# plate can reach into the gap for a via with no other unit's MIM within 1.34 um
+# (capm.11). Units on plate0's net in that place would couple it to top through the top
+# plates around them. The eight spare units at the row's end are tied to the ring.
 set count [dict create]
 set plateColumns [dict create]
 set topRows [dict create]
@@ -130,6 +144,11 @@ for {set r 0} {$r < $innerRows} {incr r} {
         lassign $segment c0 c1 bottom top
         set j0 [expr {$c0 + 1}]
         set j1 [expr {$c1 + 1}]
+        if {$bottom eq "-"} {
+            set previous -
+            set previousTop -
+            continue
+        }
         if {$bottom ne $previous} {set start $j0}
         if {$top ne $previousTop} {set topStart $j0}
         set previous $bottom
@@ -147,6 +166,16 @@ for {set r 0} {$r < $innerRows} {incr r} {
         }
         for {set j $start} {$j < $j1} {incr j} {
             if {$j ni $ties} {dict lappend plateColumns $bottom [list $i $j]}
+        }
+        if {$start == $j1 && $top ne $bottom} {
+            set slot [expr {$j1 - 1}]
+            if {[list $i $slot] ni $holes} {error "the one unit of $bottom has no empty slot on its left"}
+            rect m3 [expr {[gapX $slot] - 0.17}] [expr {[rowY $i] - 0.17}] [unitX $j1] [expr {[rowY $i] + 0.17}]
+            dict lappend plateColumns $bottom [list $i $slot]
+        }
+        if {$bottom eq "vss" && $j1 == $lastColumn - 1} {
+            rect m3 [expr {[unitX $j1] + 1.0}] [expr {[unitY $i] - 0.14}] \
+                [expr {[unitX $lastColumn]}] [expr {[unitY $i] + 1.14}]
         }
     }
 }
@@ -432,7 +461,7 @@ set topX [strapExit top [expr {$switchCenter - 4.0}]]
 set sumX [strapExit sum [expr {$switchCenter + 2.0}]]
 if {abs($topX - $sumX) < 3.3} {error "top and sum straps too close"}
 
-foreach {net target} {bottom 110 x1 120 plate0 115 plate1 4 plate2 8 plate3 15
+foreach {net target} {plate0 4 bottom 110 x1 120 plate1 9 plate2 8 plate3 15
         plate4 30 plate5 80 plate_fixed 60} {
     set x [clearX $net [near [columnsFor $net] $target]]
     plateExit $net $x

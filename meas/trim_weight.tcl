@@ -39,7 +39,9 @@ proc trim_weight::readings {data} {
 }
 
 # Charge of each code in trim steps of VDD/312 at the input, and the largest error
-# against code - 32. runs maps each code and "step" to its readings.
+# against code - 32. runs maps each code and "step" to its readings. A run's drift is
+# the reference gain times the sum of its code's charge and its input, both in trim
+# steps from code 32's run, so the charge is the drift over that gain less the input.
 proc trim_weight::figures {runs} {
     variable codes
 
@@ -49,13 +51,14 @@ proc trim_weight::figures {runs} {
         }
     }
     set middle [dict get $runs 32]
-    set step [dict get $runs step]
     set vdd [dict get $middle vdd]
-    set step_lsb [expr {([dict get $step input] - [dict get $middle input]) * 312.0 / $vdd}]
-    if {abs($step_lsb) < 0.5} {
-        error "the step run's input is [format %.3g $step_lsb] trim steps from code 32's"
+    foreach name [concat $codes step] {
+        set input_lsb($name) [expr {([dict get $runs $name input] - [dict get $middle input]) * 312.0 / $vdd}]
     }
-    set reference [expr {([dict get $step drift] - [dict get $middle drift]) / $step_lsb}]
+    if {abs($input_lsb(step)) < 0.5} {
+        error "the step run's input is [format %.3g $input_lsb(step)] trim steps from code 32's"
+    }
+    set reference [expr {([dict get $runs step drift] - [dict get $middle drift]) / $input_lsb(step)}]
     if {abs($reference) < 1e-6} {
         error "the input step moves x1 by [format %.3g $reference] V a trim step"
     }
@@ -63,7 +66,7 @@ proc trim_weight::figures {runs} {
     set figures [dict create]
     set worst 0.0
     foreach code $codes {
-        set charge [expr {([dict get $runs $code drift] - [dict get $middle drift]) / $reference}]
+        set charge [expr {([dict get $runs $code drift] - [dict get $middle drift]) / $reference - $input_lsb($code)}]
         dict set figures charge_code${code}_lsb $charge
         set worst [expr {max($worst, abs($charge - ($code - 32)))}]
     }

@@ -56,13 +56,15 @@ proc run {folder name args} {
 }
 
 # The five codes and the input step. charges maps a code to its charge in trim steps,
-# default code - 32. The step run sits at code 32 with 8 trim steps at the input.
+# default code - 32. The step run sits at code 32 with 8 trim steps at the input. With
+# cancel each code's run also has 32 - code trim steps at the input, as in the bench.
 proc bench {folder args} {
-    set options [dict merge [dict create charges {} gain 1.0 step_gain 1.0 offset 0.0 step_lsb 8] $args]
+    set options [dict merge [dict create charges {} gain 1.0 step_gain 1.0 offset 0.0 step_lsb 8 cancel 0] $args]
     dict with options {}
     foreach code {0 31 32 33 63} {
         set charge [expr {[dict exists $charges $code] ? [dict get $charges $code] : $code - 32}]
-        run $folder trim_code$code charge [expr {$charge + $offset}] gain $gain
+        set input [expr {$cancel ? 32 - $code : 0}]
+        run $folder trim_code$code charge [expr {$charge + $input + $offset}] input_lsb $input gain $gain
     }
     run $folder trim_step charge [expr {$step_lsb + $offset}] input_lsb $step_lsb gain $step_gain
     makeFile "Total elapsed time (seconds) = 6.4 \n" rusage.txt $folder
@@ -133,6 +135,17 @@ test trim-weight-7 {the input step is read from the record, not assumed} -setup 
 } -body {
     format %.4f [figure [exec tclsh $script $folder] trim_error_lsb]
 } -result 0.0000
+
+test trim-weight-7b {runs whose input cancels their code read the code's own charge} -setup {
+    set exact [makeDirectory trim_cancel_exact]
+    set heavy [makeDirectory trim_cancel_heavy]
+    bench $exact cancel 1
+    bench $heavy cancel 1 charges {33 1.6} gain 1.1 step_gain 1.1
+} -body {
+    set output [exec tclsh $script $heavy]
+    list [format %.4f [figure [exec tclsh $script $exact] trim_error_lsb]] \
+        [format %.4f [figure $output charge_code33_lsb]] [format %.4f [figure $output charge_code0_lsb]]
+} -result {0.0000 1.6000 -32.0000}
 
 test trim-weight-8 {a folder without code 63's run fails} -setup {
     set folder [makeDirectory trim_missing]
