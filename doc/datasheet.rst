@@ -120,27 +120,32 @@ The pictures are written by ``make picture`` (layout/picture.tcl).
 
 integrator1 is drawn by layout/integrator1.tcl, which reads ota1 in from its GDS as a subcell and draws the rest
 around it. Cs1, Cf1 and the trim capacitors are one array of 1 x 1 um MIM units on a 2.5 um pitch, 52 by 32, in a
-ring of dummy units whose plates are both tied to vss. From the bottom the inner rows are Cf1 (12), Cs1 (3), the
-two trim rows, Cs1 (3) and Cf1 (12), so Cs1, Cf1 and the trim share one centroid. Nine spare units beside the
-single plate0 unit have both plates on plate0. Bottom plates leave the array on metal 2 under it and top plates on
-metal 5 over it. Below the array a metal-2 channel carries one lane a net, with top and sum next to the array
-between vss, vcm and vdd, the bottom plate ten lanes away and the boosted gates, rst_bst among them, in the lowest
-lane. The 40 trim devices, the eight switches and three shorted dummies sit in one row under the channel, each in
-its own guard ring, with the supplies on rails below the row. The two start-up reset switches follow the transfer
-switch, and the one on the summing node has a single 1 um finger with only its source on sum. ota1 sits to the right of the array, with its pins falling to the channel
-at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2. The three shorted dummies at the
-row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on the
-summing-node junction area).
+ring of dummy units whose plates are both tied to vss. From the bottom the inner rows are Cf1 (12), Cs1 (3), the two
+trim rows, Cs1 (3) and Cf1 (12), so Cs1, Cf1 and the trim share one centroid. plate0's single unit starts the first
+trim row beside an empty slot, into whose gap its plate reaches for its via, because metal 3 in a gap beside another
+plate's unit would lie within 1.34 um of its MIM (capm.11). The eight spare units at that row's end are tied to the
+ring. Bottom plates leave the array on metal 2 under it and top plates on metal 5 over it. Below the array a metal-2
+channel carries one lane a net, with top and sum next to the array between vss, vcm and vdd, the bottom plate ten
+lanes away and the boosted gates, rst_bst among them, in the lowest lane. The 40 trim devices, the eight switches
+and three shorted dummies sit in one row under the channel, each in its own guard ring, with the supplies on rails
+below the row. The two start-up reset switches follow the transfer switch, and the one on the summing node has a
+single 1 um finger with only its source on sum. ota1 sits to the right of the array, with its pins falling to the
+channel at its left edge. The cell is 36,200 um^2, of which the array takes 11,200 um^2. The three shorted dummies
+at the row's end take the vss diffusion area that Magic's netlister hands to one device on a net (failure note on
+the summing-node junction area).
 
-``signoff run signoff/core.toml`` at commit 3f8779a passes Magic's and KLayout's DRC and LVS against
-spice/integrator1.spice without its wire estimates, and the extracted integrator (capacitance only, about 1950 fF
-of wiring) meets the junction offset row with 0.004, 0.002 and 0.15 mV at tt, ss_cold and ff_hot. On the schematic
-the same bench gives 0.005, 0.002 and 0.17 mV. The bench builds the bias block from kit devices at its sizes,
-because the bias block is not drawn.
+``signoff run signoff/core.toml`` at commit bf74ea7 passes Magic's and KLayout's DRC and LVS against
+spice/integrator1.spice without its wire estimates. The extracted integrator (capacitance only, 1962 fF of wiring)
+meets the junction offset row with 0.005, 0.003 and 0.15 mV at tt, ss_cold and ff_hot, where the schematic gives
+0.005, 0.002 and 0.17 mV. It meets the trim charge row with 0.157, 0.121 and 0.220 trim LSB, the worst code being
+31 at every corner, and bit 0 weighs 0.97, 0.98 and 0.96 steps. The schematic gives 0.012 trim LSB at tt. The trim
+bench runs each code with the input that cancels it, at four times the modulator's period so that every transfer
+settles (failure note on trim bit 0). The benches build the bias block from kit devices at its sizes, because the
+bias block is not drawn.
 
 The extraction puts 303 fF between sum and x1 and 75 fF between top and bottom, the same 0.24 fF beside each unit
-of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. sum has 51 fF to vss and 16 fF to top, and the boosted gate lines couple
-less than 1 fF into top or sum. The settling bench on the extracted integrator, run by hand at tt with
+of Cf1 and Cs1, so Cs1/Cf1 stays 0.2499. Each trim plate couples 0.21 fF to 0.25 fF a unit to top and plate0
+0.15 fF. sum has 52 fF to vss and 18 fF to top, and the boosted gate lines couple less than 1 fF into top or sum. The settling bench on the extracted integrator, run by hand at tt with
 ``signoff sim signoff/core.toml settling --corner tt`` at 3f8779a, gives 0.13% against 0.1%, where the schematic
 gives 0.36%. The same run on the layout of 085eb51, with the input pair's old dummy fingers, gave 0.084%. It is not
 a row of the configuration, and ss_cold and ff_hot were not run on the layout.
@@ -296,6 +301,12 @@ Characteristics
      - 0.003
      - 0.17
      - junction
+   * - Trim charge error over codes 0, 31, 32, 33, 63, extracted integrator1, trim LSB
+     - 0.25
+     - 0.157
+     - 0.121
+     - 0.220
+     - core's trim_array
    * - Junction offset at the summing node, extracted integrator1, mV
      - 0.5
      - 0.005

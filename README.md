@@ -78,6 +78,7 @@ doc/datasheet.rst has the block figures.
 | DC CMRR of ota1, 8 mismatch samples (dB, stretch) | 30 | 34.0 to 61.4 | | | cmrr |
 | DC CMRR of ota1 in the drawn core's bench (dB) | 30 | 51.5 | 45.4 | 34.8 | core's cmrr |
 | junction offset of the extracted integrator1 (mV) | 0.5 | 0.005 | 0.003 | 0.15 | core's junction |
+| trim charge error of the extracted integrator1, codes 0, 31, 32, 33, 63 (trim LSB) | 0.25 | 0.157 | 0.121 | 0.220 | core's trim_array |
 | first integrator settling in phase 2 (%) | 0.1 | **0.22** | **11.1** | **2.01** | settling |
 | non-overlap of the boosted phases (ns) | 100 to 500 | 286 to 303 | 261 to 328 | 227 to 240 | clockgen |
 | run time of a 288-cycle dc run (s) | 120 | **996 to 1632** | **717 to 830** | **1048 to 1404** | dc |
@@ -89,6 +90,7 @@ ngspice's default the solver loses comparator decisions (doc/failures has the no
 The density miss at ff_hot came with the start-up hold: the boundary-corrected counts are as before it, and the
 loop's offset there, about 2.1 counts, leaves the raw count three counts off (failure note on the start-up hold).
 The density also fails at the fast process at 0.45 V and 70 C.
+The trim charge row of the extracted integrator1 comes from `signoff run signoff/core.toml` at commit bf74ea7.
 The rows model_agreement and sndr, the logic rows and the flow rows wait for their parts, as the pending list says.
 doc/crossings.rst records the block benches at the crossings of the ranges, outside CI.
 
